@@ -1,0 +1,74 @@
+* settle: 1 V steps at both ends and across the crossover, codes p = +31, n = -31
+.include cells/ctb_buffer.spice
+
+.param ladder=1
+.param vswitch=2.3
+.param low1=0.2 low2={vswitch-0.5} low3={vdd-1.2}
+
+vdd VDD 0 {vdd}
+ibias VDD IBIAS 1u
+
+* three level pairs, each stepped up 10 us and down 30 us into its 60 us slot
+vin VIN 0 pwl(0 {low1} 10u {low1} 10.02u {low1+1} 30u {low1+1} 30.02u {low1}
++ 60u {low1} 60.02u {low2} 70u {low2} 70.02u {low2+1} 90u {low2+1} 90.02u {low2}
++ 120u {low2} 120.02u {low3} 130u {low3} 130.02u {low3+1} 150u {low3+1} 150.02u {low3})
+rin VIN INP 10k
+
+xbuf VDD 0 IBIAS INP OUT OUT TP5 TP4 TP3 TP2 TP1 TP0 TN5 TN4 TN3 TN2 TN1 TN0 ctb_buffer
+
+* p code +31
+rtp5 TP5 0 1k
+rtp4 TP4 VDD 1k
+rtp3 TP3 VDD 1k
+rtp2 TP2 VDD 1k
+rtp1 TP1 VDD 1k
+rtp0 TP0 VDD 1k
+
+* n code -31
+rtn5 TN5 VDD 1k
+rtn4 TN4 VDD 1k
+rtn3 TN3 VDD 1k
+rtn2 TN2 VDD 1k
+rtn1 TN1 VDD 1k
+rtn0 TN0 VDD 1k
+
+* ladder, or 10 pF alone
+rl1 OUT L1 {ladder*2k + (1-ladder)*1m}
+cl1 L1 0 {ladder*30p + (1-ladder)*10p}
+rl2 L1 L2 2k
+cl2 L2 0 {ladder*30p}
+rl3 L2 L3 2k
+cl3 L3 0 {ladder*30p}
+rl4 L3 L4 2k
+cl4 L4 0 {ladder*30p}
+rl5 L4 L5 2k
+cl5 L5 0 {ladder*30p}
+
+.control
+set num_threads=1
+
+* crossover from the circuit's own switch bias
+save xbuf.vsw
+op
+let level = v(xbuf.vsw)
+echo "vsw_v = $&level"
+alterparam vswitch = $&level
+reset
+
+save vin out
+tran 10n 170u 0 10n
+compose edges values 10u 30u 70u 90u 130u 150u
+let step = 0
+while step < 6
+  let start = edges[step]
+  let stop = start + 19.9u
+  meas tran final_v find v(out) at=$&stop
+  let outside = (time ge start) * (time le stop) * (abs(v(out) - final_v) gt 2m)
+  let entered = vecmax(time*outside)
+  let settled = vecmin(time + (time le entered))
+  let time_us = (settled - start)*1e6
+  echo "time_us = $&time_us"
+  let step = step + 1
+end
+.endc
+.end

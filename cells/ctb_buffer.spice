@@ -1,0 +1,24 @@
+* ctb_buffer: top level of the trimmed class-AB buffer
+.subckt ctb_buffer VDD VSS IBIAS INP INN OUT
++ TRIMP5 TRIMP4 TRIMP3 TRIMP2 TRIMP1 TRIMP0 TRIMN5 TRIMN4 TRIMN3 TRIMN2 TRIMN1 TRIMN0
+
+xbias VDD VSS IBIAS VBP VCP VBN VCN VSW ctb_bias
+xinput VDD VSS INP INN VBP VCP VBN VCN VSW X1 M1 FPL FPR ctb_input_stage
+xtrimp VDD VSS VBP VCP INP VSW FPL VSS FPR VSS TRIMP5 TRIMP4 TRIMP3 TRIMP2 TRIMP1 TRIMP0 ctb_trim_dac
+xtrimn VDD VSS VBP VCP INP VSW VSS FPL VSS FPR TRIMN5 TRIMN4 TRIMN3 TRIMN2 TRIMN1 TRIMN0 ctb_trim_dac
+xcmrr VDD VSS X1 M1 VBP VCP N ctb_cmrr_stage
+xoutput VDD VSS N X1 OUT VBP VBN ctb_output_stage
+
+* estimated wire loads
+cwinp INP VSS 40f
+cwinn INN VSS 30f
+cwout OUT VSS 40f
+cwx1 X1 VSS 20f
+cwm1 M1 VSS 20f
+cwn N VSS 20f
+cwfpl FPL VSS 30f
+cwfpr FPR VSS 30f
+cwvsw VSW VSS 30f
+cwvbp VBP VSS 60f
+cwvcp VCP VSS 30f
+.ends ctb_buffer

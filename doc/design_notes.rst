@@ -1,0 +1,58 @@
+Design notes
+============
+
+Failures met while building the first cut, each with its cause and the fix. Figures
+are from schematic runs at tt unless a corner is named.
+
+Bias reference not reaching the sinks
+-------------------------------------
+
+The first bias cell put the IBIAS diode on the pin node but left the VBN port
+unconnected, so every NMOS sink on VBN was off and the buffer sat at 0.97 V whatever
+the input. The pin cannot simply be the VBN net either, because the cell has both as
+ports. We now mirror the pin current into a PMOS diode (VBP) and regenerate VBN from
+a local 0.5 uA NMOS diode, which also keeps noise picked up on the IBIAS line off the
+NMOS sinks. It costs 0.5 uA.
+
+Mirror ratios off by the model bins
+-----------------------------------
+
+PMOS sources sized by width ratio from the 2.2 um bias diode came out 12 to 17 %
+low (tail 1.71 uA instead of 2 uA), because the 5 V models are binned in width and
+the wide sources sit in another bin than the narrow diode. ``nf`` fingers only
+recovered part of it. The source widths are now set from simulated currents
+(tail 10 um, folding sources 11.9 um, CMRR tail 7.9 um, all at L = 8 um).
+
+Output quiescent current twice the target
+-----------------------------------------
+
+With the bias-stack diodes sized as 1/7 of the output devices, the output pair ran
+at 12.75 uA, because the translinear loops are not in deep weak inversion at these
+current densities. The stack diodes were widened by 1.8 x to bring it to about 8 uA
+(gm3 about 280 uS for both devices together).
+
+Ten picofarads at ff_hot oscillating near the crossover
+-------------------------------------------------------
+
+With Cc2 = 0.4 pF and Rz near 1/gm3, the loop gain with 10 pF at ff_hot had a plateau
+just above 0 dB between 1 and 3 MHz, so the unity-gain crossing moved out to 3.8 MHz
+at -182 degrees (phase margin of about -2 degrees at 2.2 to 2.4 V). The ladder was
+fine there. The nested-Miller rule of thumb, Cc2 of about 2 gm2 CL / gm3, asks for
+about 1 pF with gm2 = 12 uS. A weaker CMRR pair allowed a smaller Cc2 for 10 pF but
+cost the ladder 10 degrees. We took Cc2 = 1.15 pF with Rz = 8 kOhm, which leaves the
+smallest margin at 61.6 degrees (ss_cold, ladder, 0.5 V) over the three corners, both
+loads and eight levels. This is larger than the 0.3 to 0.5 pF of the plan, so node N
+carries more capacitance through Cc2 and Rz.
+
+DC solutions that ngspice does not find
+---------------------------------------
+
+At the n trim point (4.5 V) with the n DAC at code -31, Newton iteration, gmin
+stepping and source stepping all failed, and ngspice then handed back the state of
+its built-in 10 us transient fallback. That state still had the ladder charging,
+with current in the 10 kOhm source resistor, and read -25.7 mV instead of -15.1 mV.
+Nothing in the log marked it as an error. A 200 us transient confirmed -15.13 mV.
+Every DC deck now sets the fallback to a 2 ms transient (``optran 1 1 1 1u 2m 0``),
+and the DAC bench fails when any point still shows more than 1 uV across the input
+resistor. The cause of the Newton failure is not found yet. The nodes of the
+deselected DAC side carry only leakage and are the first suspects.

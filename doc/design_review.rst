@@ -1,0 +1,123 @@
+Design review
+=============
+
+The architecture was reviewed before any transistor work by readers who had only
+the specification and the plan, and a second time later on the same two documents.
+Nothing was simulated in either review. Each finding is listed below with the case
+that showed it, how serious it was, what the design does about it and which run
+keeps it covered. R1 to R12 come from the first review, N1 to N3 from the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 28 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - R1
+     - At the crossover both pairs run at half current, where gm/ID is about 1.2 times
+       its full-current value. A threshold offset of +6 mV in each pair, trimmed to
+       +12 / +12 steps, leaves about 1.2 mV, so 0.085 x (dVT_p + dVT_n) remains
+       after any trim.
+     - serious
+     - Input devices sized for a pair sigma of 1.2 mV or less (pfet 40 x 5 um,
+       nfet 17 x 6 um); the current sources carry the rest of the 3 mV budget.
+       gm/ID stays near 16 so that the step is a binary fraction of the tail.
+     - ``trim`` sweeps through the crossover in 10 mV steps (residual_27c,
+       residual_temperature); ``pretrim`` prints the crossover offset
+   * - R2
+     - A trim run measured at its own corner would judge -20 C against 0.9 mV and
+       never simulate 27 C at 4.5 V or 5.5 V.
+     - serious
+     - The trim command always trims at 5.0 V and 27 C and then measures at the
+       row's supply and temperature, in the same ngspice process.
+     - ``trim`` with the rows' ``at`` tables
+   * - R3
+     - A DAC reference that follows the tail split must recharge a long gate line,
+       so the correction lags a step across the crossover by several microseconds.
+     - serious
+     - Fixed reference of I_T/8; the split is applied at the DAC output by a small
+       steering pair on INP and VSW.
+     - ``settle`` with codes +31 / -31 and a step across the crossover, both loads
+   * - R4
+     - Compensation worked out at the easy point. At ff_hot, at the crossover, with
+       either load, a three-node estimate gave 29 to 46 degrees.
+     - serious
+     - Output pair near 7 uA, Cc1 4.5 pF, Rz with Cc2 from OUT to N, designed at
+       ff_hot and the crossover. Simulation later showed that Cc2 needs about
+       1.15 pF with 10 pF of load (see the design notes).
+     - ``stability`` at seven levels including VSW and VSW +- 0.1 V, both loads,
+       every corner; ``settle``
+   * - R5
+     - Folding sources with 0.3 V of headroom must run at gm/ID 10 or more and push
+       the pre-trim sigma to about 4 mV, so 12 mV is only 3 sigma.
+     - serious
+     - Folding nodes about 0.5 V from the rails; sources and bottom mirror at gm/ID
+       near 6 and with enough area.
+     - ``pretrim`` at every corner, 50 samples
+   * - R6
+     - A model that weights only by the tail split predicts no crossover error,
+       while the transistors carry 0.085 x (dVT_p + dVT_n).
+     - serious
+     - The model takes per-sample offsets, DAC steps, the split and gm from block
+       runs in its own ngspice process.
+     - model_agreement (model not built yet, listed as pending)
+   * - R7
+     - The n pair is trimmed at 4.5 V but works alone from about 2.5 V; with its
+       body on VSS the step moves by about 5 %.
+     - minor
+     - Both pairs have their bodies on their own common source (n pair in deep
+       n-well).
+     - ``trim`` sweep; ``cmrr``
+   * - R8
+     - Five evenly spaced levels miss the crossover by 0.35 V.
+     - minor
+     - Levels at VSW and VSW +- 0.1 V, taken from the circuit's own VSW, and a
+       settling step across the crossover.
+     - ``stability``, ``settle``
+   * - R9
+     - A signed figure against a lone limit passes or fails for the wrong reason.
+     - minor
+     - gain_error has both limits; iq_ua is printed as a magnitude. The phase margin
+       keeps its sign (N2).
+     - the rows as locked; ``stability``
+   * - R10
+     - At reltol 1e-3 a DC solution near OUT = 4.3 V can stop 4 mV off.
+     - minor
+     - DC benches and the trim search run at reltol 1e-6 and vntol 1 nV.
+     - pytest reads back a 1.000 mV source in series with INP
+   * - R11
+     - A binary search on the sign of the error can end a full step away.
+     - minor
+     - The search ends by comparing both neighbouring codes.
+     - pytest with a synthetic offset of 0.4 step and readings in both orders
+   * - R12
+     - The 0.5 MHz fallback settles too slowly at ff_hot with high load.
+     - minor
+     - Raise gm3 before lowering the gain-bandwidth (folded into R4).
+     - ``settle`` at every corner
+   * - N1
+     - No row checks the DAC range and step. A reference slip that makes the unit
+       I_T/410 gives 0.30 mV steps and +-9.3 mV of range, yet every specification
+       row can still pass because large offsets are rare in 50 samples.
+     - serious
+     - ``dac`` measures every code of both DACs at their trim points, with project
+       rows on the step and the range at every corner.
+     - ``dac`` rows dac_step_typical, dac_step_corners, dac_range_typical,
+       dac_range_corners, dac_monotonic
+   * - N2
+     - A phase margin printed as a magnitude turns -60 degrees into 60 and passes.
+     - serious
+     - The margin is printed with its sign from the unwrapped phase; a loop that
+       never crosses unity gain fails the deck.
+     - ``stability``
+   * - N3
+     - The model covers only the static residual and its one row cannot show that
+       gain error, drift (including the current part, which moves with gm of the
+       folding sources) and settling are missing.
+     - serious
+     - The model, when built, must carry gain error, temperature drift with the
+       current part, settling and noise, each compared with a transistor run.
+     - not built yet, listed as pending
