@@ -20,7 +20,7 @@ check: test
 
 demo:
 	signoff sim $(CONFIG) function --corner tt --samples 0
-	python3 -m ctb.trim --demo
+	python3 -m ctb.demo
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

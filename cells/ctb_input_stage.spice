@@ -8,6 +8,12 @@ xmsw2 NT VSW PS PS sky130_fd_pr__pfet_g5v0d10v5 w=40 l=5 ad=11.6 as=11.6 pd=80.6
 xmnt1 NT NT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ n tail mirror, gm/ID 8 at 2 uA
 xmnt2 NS NT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
+* n tail bleed
+* About 25 nA keeps the n pair and its tail barely on when the switch is off. Without it
+* NS floats on leakage and DC analyses at reltol 1e-6 fail at 85 C.
+xbl1 BL VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two long devices in series for tens of nA
+xbl2 NT VBP BL VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * p pair, body on its common source
 xmp1 FPR INP PS PS sky130_fd_pr__pfet_g5v0d10v5 w=40 l=5 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ gm/ID 16 at 1 uA, 200 um2 for 1.2 mV pair sigma
 xmp2 FPL INN PS PS sky130_fd_pr__pfet_g5v0d10v5 w=40 l=5 ad=11.6 as=11.6 pd=80.6 ps=80.6

@@ -46,6 +46,12 @@ def netlist():
             lines.append(device(f"xnu{bit}_{unit}", f"d{bit}", "ng", "VSS", "VSS", "n", 2, 12,
                                 "DNL sigma 0.17 LSB at the 15/16 carry" if bit == 0 else None))
 
+    lines += ["", "* side pedestals",
+              "* One unit into each side at every code keeps the idle side's mirror and steering pair",
+              "* biased. Left floating, those nodes stall DC analyses. Both sides get it, so it is common mode."]
+    lines.append(device("xnpl", "xl", "ng", "VSS", "VSS", "n", 2, 12))
+    lines.append(device("xnpr", "xr", "ng", "VSS", "VSS", "n", 2, 12))
+
     lines += ["", "* magnitude switches",
               "* A cleared bit still sinks its current from VDD, so the reference diode never sees a change."]
     for bit in range(5):

@@ -86,6 +86,12 @@ xnu4_13 d4 ng VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=12 ad=0.58 as=0.58 pd=4
 xnu4_14 d4 ng VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnu4_15 d4 ng VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* side pedestals
+* One unit into each side at every code keeps the idle side's mirror and steering pair
+* biased. Left floating, those nodes stall DC analyses. Both sides get it, so it is common mode.
+xnpl xl ng VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnpr xr ng VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * magnitude switches
 * A cleared bit still sinks its current from VDD, so the reference diode never sees a change.
 xsm0 sum C0 d0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

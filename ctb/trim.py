@@ -1,0 +1,244 @@
+"""Production trim of one part at 5.0 V and 27 C, then its residual at the row's supply and temperature."""
+
+import contextlib
+import os
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ctb.ngspice import Session, SpiceError
+from ctb.search import ReadingError, bits, search
+
+TRIM_VDD = 5.0
+TRIM_TEMP = 27.0
+P_INPUT = 0.5
+N_INPUT = 4.5
+SWEEP_MARGIN = 0.2
+SWEEP_STEP = 0.01
+MOVED_LIMIT_MV = 0.01
+TIGHT_MV = 0.9
+LOOSE_MV = 2.5
+
+TOP = Path(__file__).resolve().parent.parent / "cells" / "ctb_buffer.spice"
+PINS = [f"TRIM{pair}{bit}" for pair in "PN" for bit in range(5, -1, -1)]
+
+
+class MismatchMoved(RuntimeError):
+    pass
+
+
+def fixture(header, netlist, top=None, shift=False):
+    """The test fixture deck. With shift, a source (vshift) sits in series with INP."""
+    feed = "rin IN INS 10k\nvshift INP INS 0" if shift else "rin IN INP 10k"
+    ladder = []
+    node = "OUT"
+    for section in range(1, 6):
+        ladder += [f"rl{section} {node} L{section} 2k", f"cl{section} L{section} 0 30p"]
+        node = f"L{section}"
+    codes = []
+    for pin in PINS:
+        codes += [f"v{pin.lower()} S{pin} 0 0", f"r{pin.lower()} S{pin} {pin} 1k"]
+    return "\n".join([
+        "cooltrimbuffer trim fixture",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{top or TOP}"',
+        ".option reltol=1e-6 vntol=1n",
+        "",
+        "* supply and bias",
+        f"vsupply VDD 0 {TRIM_VDD}",
+        "vground VSS 0 0",
+        "ibias VDD IBIAS 1u",
+        "",
+        "* input and feedback",
+        f"vinput IN 0 {P_INPUT}",
+        feed,
+        "vloop INN OUT 0",
+        "",
+        "xbuf VDD VSS IBIAS INP INN OUT " + " ".join(PINS) + " ctb_buffer",
+        "",
+        "* ladder load",
+        *ladder,
+        "",
+        "* code pins",
+        *codes,
+        "",
+        ".save v(out)",
+        ".end",
+    ]) + "\n"
+
+
+class Fixture:
+    """One loaded part. Supply, temperature, codes and input change in place, so the mismatch stays."""
+
+    def __init__(self, session, deck):
+        self.session = session
+        self.session.load(deck)
+        self.vdd = TRIM_VDD
+        self.temp = TRIM_TEMP
+        self.codes = (0, 0)
+        self.temperature(TRIM_TEMP)
+
+    def supply(self, vdd):
+        self.session.command(f"alter vsupply dc={vdd:.6g}")
+        self.vdd = vdd
+        self.set_codes(*self.codes)
+
+    def temperature(self, temp):
+        self.session.command(f"option temp={temp:.6g}")
+        self.temp = temp
+
+    def analysis(self, text):
+        ran = self.session.analysis(text)
+        if abs(ran - self.temp) > 1e-6:
+            raise SpiceError(f"'{text}' ran at {ran:g} C instead of {self.temp:g} C")
+
+    def set_codes(self, code_p, code_n):
+        levels = bits(code_p) + bits(code_n)
+        for pin, level in zip(PINS, levels):
+            self.session.command(f"alter v{pin.lower()} dc={level * self.vdd:.6g}")
+        self.codes = (code_p, code_n)
+
+    def shift(self, volts):
+        self.session.command(f"alter vshift dc={volts:.9g}")
+
+    def error_mv(self, vin):
+        """V(OUT) less the input source's value, in mV."""
+        self.session.command(f"alter vinput dc={vin:.9g}")
+        self.analysis("op")
+        return (self.session.value("v(out)") - vin) * 1e3
+
+    def residual_mv(self):
+        """Largest |error| over the input sweep from 0.2 V to VDD-0.2 V, in mV."""
+        first, last = SWEEP_MARGIN, self.vdd - SWEEP_MARGIN
+        count = int(round((last - first) / SWEEP_STEP)) + 1
+        self.analysis(f"dc vinput {first:.6g} {last:.6g} {SWEEP_STEP:.6g}")
+        inputs = self.session.vector("v-sweep")
+        outputs = self.session.vector("v(out)")
+        if inputs.size != count or outputs.size != count:
+            raise SpiceError(f"the input sweep gave {outputs.size} points of {count}")
+        return float(np.max(np.abs(outputs - inputs))) * 1e3
+
+
+@dataclass(frozen=True)
+class Outcome:
+    code_p: int
+    code_n: int
+    residual_mv: float
+    out_of_range: tuple
+    seconds: float
+
+
+def trim(part):
+    """Trim the p pair at 0.5 V with n code 0, then the n pair at 4.5 V."""
+    part.supply(TRIM_VDD)
+    part.temperature(TRIM_TEMP)
+
+    def p_error(code):
+        part.set_codes(code, 0)
+        return part.error_mv(P_INPUT)
+
+    p = search(p_error)
+
+    def n_error(code):
+        part.set_codes(p.code, code)
+        return part.error_mv(N_INPUT)
+
+    n = search(n_error)
+    part.set_codes(p.code, n.code)
+    return p, n
+
+
+def recheck(part, p):
+    """Measure the p trim point again at 5.0 V and 27 C, and fail if the part has changed."""
+    part.supply(TRIM_VDD)
+    part.temperature(TRIM_TEMP)
+    part.set_codes(p.code, 0)
+    again = part.error_mv(P_INPUT)
+    if abs(again - p.error) > MOVED_LIMIT_MV:
+        raise MismatchMoved(f"the p trim point moved from {p.error:.4f} mV to {again:.4f} mV"
+                            " after the sweep, so the part is no longer the one trimmed")
+
+
+def run(header, netlist, vdd, temp, log=None, top=None):
+    started = time.monotonic()
+    session = Session(log)
+    part = Fixture(session, fixture(header, netlist, top))
+    p, n = trim(part)
+
+    part.supply(vdd)
+    part.temperature(temp)
+    residual = part.residual_mv()
+
+    recheck(part, p)
+    ends = tuple(name for name, result in (("p", p), ("n", n)) if result.out_of_range)
+    return Outcome(p.code, n.code, residual, ends, time.monotonic() - started)
+
+
+@contextlib.contextmanager
+def quiet(path):
+    """Send whatever reaches file descriptors 1 and 2 to a file for the duration."""
+    sys.stdout.flush()
+    sys.stderr.flush()
+    saved = os.dup(1), os.dup(2)
+    with open(path, "ab") as log:
+        os.dup2(log.fileno(), 1)
+        os.dup2(log.fileno(), 2)
+    try:
+        yield
+    finally:
+        sys.stdout.flush()
+        sys.stderr.flush()
+        os.dup2(saved[0], 1)
+        os.dup2(saved[1], 2)
+        os.close(saved[0])
+        os.close(saved[1])
+
+
+def figures(outcome):
+    return [
+        f"within_0p9mv = {int(outcome.residual_mv <= TIGHT_MV)}",
+        f"within_2p5mv = {int(outcome.residual_mv <= LOOSE_MV)}",
+        f"residual_mv = {outcome.residual_mv:.4f}",
+        f"code_p = {outcome.code_p}",
+        f"code_n = {outcome.code_n}",
+    ]
+
+
+def setting(name):
+    value = os.environ.get(name, "").strip()
+    if not value:
+        raise SystemExit(f"trim: {name} is not set")
+    return value
+
+
+def main():
+    header = Path(setting("SIGNOFF_HEADER")).resolve()
+    netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
+    folder = Path(setting("SIGNOFF_DIR")).resolve()
+    try:
+        vdd = float(setting("SIGNOFF_VDD"))
+        temp = float(setting("SIGNOFF_TEMP"))
+    except ValueError as problem:
+        raise SystemExit(f"trim: unreadable supply or temperature ({problem})") from None
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # libngspice and its models can write to the process's own streams, and signoff reads
+    # every 'name = value' line there as a figure, so they go to a file until the end
+    try:
+        with quiet(folder / "ngspice.out"):
+            outcome = run(header, netlist, vdd, temp, log=folder / "ngspice.log")
+    except (SpiceError, ReadingError, MismatchMoved) as problem:
+        raise SystemExit(f"trim: {problem}") from None
+
+    for name in outcome.out_of_range:
+        print(f"trim: the {name} code stopped at the end of its range", file=sys.stderr)
+    print(f"trim: {outcome.seconds:.2f} s at {vdd:g} V and {temp:g} C", file=sys.stderr)
+    print("\n".join(figures(outcome)))
+
+
+if __name__ == "__main__":
+    main()
