@@ -22,6 +22,6 @@ xmb6 VCN VCN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd
 
 * VSW branch
 xmb7 VSW VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=8 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ 0.5 uA
-xmb8 VSW VSW SW1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ two diodes, about 2 V
+xmb8 VSW VSW SW1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ two diodes, about 2.3 V
 xmb9 SW1 SW1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 ad=0.35 as=0.35 pd=2.98 ps=2.98
 .ends ctb_bias

@@ -2,7 +2,7 @@
 .subckt ctb_input_stage VDD VSS INP INN VBP VCP VBN VCN VSW X1 M1 FPL FPR
 
 * tail and switch
-xmt PS VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ I_T 2 uA, 4 x bias unit
+xmt PS VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ I_T 2 uA, width from simulation because it sits in another bin than xmb2
 xmsw1 NT VSW PS PS sky130_fd_pr__pfet_g5v0d10v5 w=40 l=5 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ width of the p pair, split 1:1 at INP = VSW
 xmsw2 NT VSW PS PS sky130_fd_pr__pfet_g5v0d10v5 w=40 l=5 ad=11.6 as=11.6 pd=80.6 ps=80.6
 xmnt1 NT NT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ n tail mirror, gm/ID 8 at 2 uA
@@ -23,7 +23,7 @@ xmn1 FNR INP NS NS sky130_fd_pr__nfet_g5v0d10v5 w=17 l=6 ad=4.93 as=4.93 pd=34.6
 xmn2 FNL INN NS NS sky130_fd_pr__nfet_g5v0d10v5 w=17 l=6 ad=4.93 as=4.93 pd=34.6 ps=34.6
 
 * top folding sources
-xmp3 FNL VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=11.9 l=8 ad=3.451 as=3.451 pd=24.38 ps=24.38 $ gm/ID 6 at 2.25 uA, 1.1 I_T
+xmp3 FNL VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=11.9 l=8 ad=3.451 as=3.451 pd=24.38 ps=24.38 $ gm/ID 6 at 2.25 uA (1.1 I_T), width from simulation
 xmp4 FNR VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=11.9 l=8 ad=3.451 as=3.451 pd=24.38 ps=24.38
 
 * top cascodes

@@ -2,8 +2,8 @@
 .subckt ctb_output_stage VDD VSS N X1 OUT VBP VBN
 
 * output pair
-xmop OUT P VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=121 ps=121 $ 7 uA near weak inversion for gm
-xmon OUT N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.6 ps=60.6 $ 7 uA near weak inversion for gm
+xmop OUT P VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=121 ps=121 $ about 8 uA, close to weak inversion for gm3
+xmon OUT N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.6 ps=60.6 $ about 8 uA, close to weak inversion for gm3
 
 * control source and sink
 xmsp P VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=8 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ 0.5 uA
@@ -14,12 +14,12 @@ xmfp N VGP P VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 xmfn P VGN N VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 0.25 uA
 
 * PMOS bias stack
-xms1 S1 S1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15.5 l=0.5 ad=4.495 as=4.495 pd=31.58 ps=31.58 $ xmop / 7 at 0.5 uA, sets the quiescent current
+xms1 S1 S1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15.5 l=0.5 ad=4.495 as=4.495 pd=31.58 ps=31.58 $ sets the output pair near 8 uA, sized from simulation
 xms2 VGP VGP S1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xmfp
 xms3 VGP VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
 
 * NMOS bias stack
-xms4 S2 S2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=7.8 l=0.5 ad=2.262 as=2.262 pd=16.18 ps=16.18 $ xmon / 7 at 0.5 uA
+xms4 S2 S2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=7.8 l=0.5 ad=2.262 as=2.262 pd=16.18 ps=16.18 $ NMOS side of the same loop
 xms5 VGN VGN S2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xmfn
 xms6 VGN VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=8 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ 0.5 uA
 

@@ -51,8 +51,29 @@ At the n trim point (4.5 V) with the n DAC at code -31, Newton iteration, gmin
 stepping and source stepping all failed, and ngspice then handed back the state of
 its built-in 10 us transient fallback. That state still had the ladder charging,
 with current in the 10 kOhm source resistor, and read -25.7 mV instead of -15.1 mV.
-Nothing in the log marked it as an error. A 200 us transient confirmed -15.13 mV.
-Every DC deck now sets the fallback to a 2 ms transient (``optran 1 1 1 1u 2m 0``),
-and the DAC bench fails when any point still shows more than 1 uV across the input
-resistor. The cause of the Newton failure is not found yet. The nodes of the
-deselected DAC side carry only leakage and are the first suspects.
+Nothing in the log marked it as an error. A 200 us transient gave -15.13 mV. The trim
+search hit the same wall at 85 C, where the sweep from 0.2 V to about 1.1 V failed
+point after point.
+
+The cause was nodes that carry only leakage. With the input low, the tail switch is
+off, so the n pair's common source (also its body) floats. In each DAC the side that
+the sign bit leaves idle has no current in its mirror or steering pair. We now bleed
+about 25 nA into the n tail mirror from two long PMOS devices on VBP, and every DAC
+feeds one unit into both side mirrors at all codes. The bleed puts about 1 % of the
+p pair's gm on the n pair at the p trim point. The DAC pedestal is common mode. After
+both changes the 85 C sweep at 5.5 V needs one gmin stepping (the first point) instead
+of failing, and all 600 trim runs of the sign-off converge without the fallback.
+
+The deck benches run in ngspice's HSPICE compatibility mode, which signoff sets, and
+there the DAC bench still falls back to a transient at one code at tt and at five at
+ff_hot. Every DC deck therefore sets the fallback to a 2 ms transient
+(``optran 1 1 1 1u 2m 0``), and the DAC bench fails when any point still shows more
+than 1 uV across the input resistor. The trim search treats any fallback as a failure.
+
+Settling at ss_cold
+-------------------
+
+With Cc1 = 4.5 pF the upward step across the crossover took 5.5 us at ss_cold with
+either load, slew limited at about 0.35 V/us. Cc1 went down to 3.9 pF, which brings
+the slowest step to 4.1 us (ss_cold, 10 pF) and leaves the smallest phase margin at
+56 degrees (ss_cold, ladder).
