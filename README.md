@@ -113,7 +113,9 @@ search in one ngspice process for each mismatch sample and then sweeps the input
 p trim point again at the end and fails if the sample has moved.
 
 In the sign-off run above, one sample took 8.0 s on average and 15.5 s at most, with
-eight samples running at once on eight cores. The whole spec check took 13 minutes.
+eight samples running at once on eight cores. The whole spec check took 13 minutes, and
+`.ci/run` took 13.7 minutes from a fresh clone with an empty HOME (pytest, the sign-off
+run and both planted faults).
 
 ## Layout of the repository
 
