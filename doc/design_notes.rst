@@ -1,8 +1,11 @@
 Design notes
 ============
 
-Failures met while building the first cut, each with its cause and the fix. Figures
-are from schematic runs at tt unless a corner is named.
+Failures met while building the first cut, each with its cause and the fix. Every
+figure here is from schematic transistors. Most come from scratch decks around
+``ctb_buffer`` that were run while designing and are not kept in the repository. Each
+section names its runs, and the figures of the finished first cut are those of the
+sign-off run in the README.
 
 Bias reference not reaching the sinks
 -------------------------------------
@@ -12,7 +15,8 @@ unconnected, so every NMOS sink on VBN was off and the buffer sat at 0.97 V what
 the input. The pin cannot simply be the VBN net either, because the cell has both as
 ports. We now mirror the pin current into a PMOS diode (VBP) and regenerate VBN from
 a local 0.5 uA NMOS diode, which also keeps noise picked up on the IBIAS line off the
-NMOS sinks. It costs 0.5 uA.
+NMOS sinks. It costs 0.5 uA. (Scratch operating point at tt, 27 C, before the DAC cell
+existed.)
 
 Mirror ratios off by the model bins
 -----------------------------------
@@ -21,7 +25,8 @@ PMOS sources sized by width ratio from the 2.2 um bias diode came out 12 to 17 %
 low (tail 1.71 uA instead of 2 uA), because the 5 V models are binned in width and
 the wide sources sit in another bin than the narrow diode. ``nf`` fingers only
 recovered part of it. The source widths are now set from simulated currents
-(tail 10 um, folding sources 11.9 um, CMRR tail 7.9 um, all at L = 8 um).
+(tail 10 um, folding sources 11.9 um, CMRR tail 7.9 um, all at L = 8 um). (Scratch
+operating point and a three-device mirror deck, tt, 27 C.)
 
 Output quiescent current twice the target
 -----------------------------------------
@@ -29,7 +34,7 @@ Output quiescent current twice the target
 With the bias-stack diodes sized as 1/7 of the output devices, the output pair ran
 at 12.75 uA, because the translinear loops are not in deep weak inversion at these
 current densities. The stack diodes were widened by 1.8 x to bring it to about 8 uA
-(gm3 about 280 uS for both devices together).
+(gm3 about 280 uS for both devices together). (Scratch operating point, tt, 27 C.)
 
 Ten picofarads at ff_hot oscillating near the crossover
 -------------------------------------------------------
@@ -41,7 +46,10 @@ fine there. The nested-Miller rule of thumb, Cc2 of about 2 gm2 CL / gm3, asks f
 about 1 pF with gm2 = 12 uS. A weaker CMRR pair allowed a smaller Cc2 for 10 pF but
 cost the ladder 10 degrees. We took Cc2 = 1.15 pF with Rz = 8 kOhm, which leaves the
 smallest margin at 61.6 degrees (ss_cold, ladder, 0.5 V) over the three corners, both
-loads and eight levels. This is larger than the 0.3 to 0.5 pF of the plan, so node N
+loads and eight levels. These figures come from a scratch loop-gain sweep (loop broken
+by a large inductor, 1 F injection) at tt, ss_cold and ff_hot with Cc1 still at
+4.5 pF. After the Cc1 change below, the ``stability`` bench of the sign-off run gives
+56.0 degrees at worst. This is larger than the 0.3 to 0.5 pF of the plan, so node N
 carries more capacitance through Cc2 and Rz.
 
 DC solutions that ngspice does not find
@@ -51,7 +59,9 @@ At the n trim point (4.5 V) with the n DAC at code -31, Newton iteration, gmin
 stepping and source stepping all failed, and ngspice then handed back the state of
 its built-in 10 us transient fallback. That state still had the ladder charging,
 with current in the 10 kOhm source resistor, and read -25.7 mV instead of -15.1 mV.
-Nothing in the log marked it as an error. A 200 us transient gave -15.13 mV. The trim
+Nothing in the log marked it as an error. A 200 us transient gave -15.13 mV. (The
+``dac`` deck of ``signoff sim ... dac --corner tt``, rerun with one operating point a
+code, and a transient copy of it.) The trim
 search hit the same wall at 85 C, where the sweep from 0.2 V to about 1.1 V failed
 point after point.
 
@@ -62,11 +72,12 @@ about 25 nA into the n tail mirror from two long PMOS devices on VBP, and every 
 feeds one unit into both side mirrors at all codes. The bleed puts about 1 % of the
 p pair's gm on the n pair at the p trim point. The DAC pedestal is common mode. After
 both changes the 85 C sweep at 5.5 V needs one gmin stepping (the first point) instead
-of failing, and all 600 trim runs of the sign-off converge without the fallback.
+of failing (scratch DC sweep, tt process at 85 C), and all 600 trim runs of the
+sign-off run converge without the fallback.
 
 The deck benches run in ngspice's HSPICE compatibility mode, which signoff sets, and
 there the DAC bench still falls back to a transient at one code at tt and at five at
-ff_hot. Every DC deck therefore sets the fallback to a 2 ms transient
+ff_hot (``dac`` logs of the sign-off run). Every DC deck therefore sets the fallback to a 2 ms transient
 (``optran 1 1 1 1u 2m 0``), and the DAC bench fails when any point still shows more
 than 1 uV across the input resistor. The trim search treats any fallback as a failure.
 
@@ -74,6 +85,7 @@ Settling at ss_cold
 -------------------
 
 With Cc1 = 4.5 pF the upward step across the crossover took 5.5 us at ss_cold with
-either load, slew limited at about 0.35 V/us. Cc1 went down to 3.9 pF, which brings
+either load, slew limited at about 0.35 V/us (``settle`` bench at every corner,
+``signoff sim``). Cc1 went down to 3.9 pF, which brings
 the slowest step to 4.1 us (ss_cold, 10 pF) and leaves the smallest phase margin at
-56 degrees (ss_cold, ladder).
+56 degrees (ss_cold, ladder), both from the sign-off run in the README.

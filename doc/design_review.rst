@@ -48,7 +48,8 @@ keeps it covered. R1 to R12 come from the first review, N1 to N3 from the second
      - Output pair near 8 uA, Rz with Cc2 from OUT to N, designed at ff_hot and the
        crossover. Simulation showed that Cc2 needs about 1.15 pF with 10 pF of load,
        and Cc1 went from 4.5 to 3.9 pF for settling at ss_cold (see the design
-       notes). The smallest margin is 56 degrees.
+       notes). The smallest margin is 56 degrees (schematic, sign-off run in the
+       README).
      - ``stability`` at seven levels including VSW and VSW +- 0.1 V, both loads,
        every corner; ``settle``
    * - R5
