@@ -3,7 +3,7 @@
 import argparse
 from pathlib import Path
 
-from ctb.kit import header
+from ctb.kit import header, leaf_netlist
 from ctb.trim import TRIM_TEMP, TRIM_VDD, figures, run
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,9 +18,8 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     models = folder / "header.spice"
     models.write_text(header("tt", TRIM_TEMP, mismatch=True) + f".option seed={args.seed}\n")
-    leaves = sorted(path for path in (ROOT / "cells").glob("ctb_*.spice") if path.name != "ctb_buffer.spice")
     netlist = folder / "cells.spice"
-    netlist.write_text("".join(path.read_text() for path in leaves))
+    netlist.write_text(leaf_netlist(ROOT / "cells"))
 
     outcome = run(models, netlist, TRIM_VDD, TRIM_TEMP, log=folder / "ngspice.log")
     print(f"trim of seed {args.seed} at tt, {TRIM_VDD:g} V, {TRIM_TEMP:g} C ({outcome.seconds:.1f} s)")

@@ -60,3 +60,9 @@ def run_ngspice(deck, folder, name="run", timeout=300):
     if failed:
         raise RuntimeError(f"ngspice failed on {path} (exit {result.returncode}), see {name}.log")
     return log
+
+
+def leaf_netlist(cells):
+    """The leaf cells of the buffer in one netlist, as signoff hands them to a command bench."""
+    leaves = sorted(path for path in Path(cells).glob("ctb_*.spice") if path.name != "ctb_buffer.spice")
+    return "".join(path.read_text() + "\n" for path in leaves)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from ctb.kit import header
+from ctb.kit import header, leaf_netlist
 from ctb.ngspice import Session
 from ctb.trim import N_INPUT, P_INPUT, Fixture, fixture
 
@@ -23,8 +23,7 @@ def buffer_files(folder, work):
     models = work / "header.spice"
     models.write_text(header("tt", 27.0))
     netlist = work / "cells.spice"
-    leaves = sorted(path for path in folder.glob("ctb_*.spice") if path.name != "ctb_buffer.spice")
-    netlist.write_text("".join(path.read_text() + "\n" for path in leaves))
+    netlist.write_text(leaf_netlist(folder))
     return models, netlist, folder / "ctb_buffer.spice"
 
 
