@@ -30,13 +30,13 @@ def netlist():
                             "static, drives two switch gates" if bit == 0 else None))
         lines.append(device(f"xin{bit}", f"c{bit}b", f"C{bit}", "VSS", "VSS", "n", 1, 0.5))
 
-    lines += ["", "* reference, I_T/8"]
-    lines.append(device("xpr", "nr", "VBP", "VDD", "VDD", "p", 2.2, 16,
-                        "0.244 uA; a W=1.1 L=8 copy runs 1.37x high from the narrow-width effect"))
+    lines += ["", "* reference, I_T/4"]
+    lines.append(device("xpr", "nr", "VBP", "VDD", "VDD", "p", 2.2, 8,
+                        "one bias unit, as each of the tail's four"))
     lines.append(device("xprc", "ng", "VCP", "nr", "VDD", "p", 4, 1, "keeps the reference off VDD"))
 
-    lines += ["", "* reference diode, 32 units"]
-    for unit in range(32):
+    lines += ["", "* reference diode, 64 units"]
+    for unit in range(64):
         lines.append(device(f"xnd{unit}", "ng", "ng", "VSS", "VSS", "n", 2, 12,
                             "7.8 nA, gm/ID 18, 3 % sigma per unit" if unit == 0 else None))
 
