@@ -3,7 +3,7 @@
 + TRIMP5 TRIMP4 TRIMP3 TRIMP2 TRIMP1 TRIMP0 TRIMN5 TRIMN4 TRIMN3 TRIMN2 TRIMN1 TRIMN0
 
 xbias VDD VSS IBIAS VBP VCP VBN VCN VSW ctb_bias
-xinput VDD VSS INP INN VBP VCP VBN VCN VSW X1 M1 FPL FPR ctb_input_stage
+xinput VDD VSS INP INN VBP VCP VCN VSW X1 M1 FPL FPR ctb_input_stage
 xtrimp VDD VSS VBP VCP INP VSW FPL VSS FPR VSS TRIMP5 TRIMP4 TRIMP3 TRIMP2 TRIMP1 TRIMP0 ctb_trim_dac
 xtrimn VDD VSS VBP VCP INP VSW VSS FPL VSS FPR TRIMN5 TRIMN4 TRIMN3 TRIMN2 TRIMN1 TRIMN0 ctb_trim_dac
 xcmrr VDD VSS X1 M1 VBP VCP N ctb_cmrr_stage

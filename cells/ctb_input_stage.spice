@@ -1,5 +1,5 @@
 * ctb_input_stage: complementary pairs, tail switch, folded cascode
-.subckt ctb_input_stage VDD VSS INP INN VBP VCP VBN VCN VSW X1 M1 FPL FPR
+.subckt ctb_input_stage VDD VSS INP INN VBP VCP VCN VSW X1 M1 FPL FPR
 
 * tail and switch
 xmta PS VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=8 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ I_T 2 uA, four bias units
