@@ -2,19 +2,45 @@ CONFIG := signoff/cooltrimbuffer.toml
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all gmid check demo sim test clean
+.PHONY: all gmid layout generated check crossings demo sim test clean
 
 all: gmid
 
 gmid:
 	python3 -m ctb.gmid --out build/gmid
 
+layout:
+	python3 -m layout.core
+
 test:
 	python3 -m pytest -q tests
 
-# CI's test command: unit tests, then the whole sign-off; an open row stays printed
-check: test
-	signoff run $(CONFIG); status=$$?; \
+# committed outputs of generators, rebuilt and compared with the commit
+GENERATED := cells/ctb_trim_dac.spice
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+generated: layout
+	python3 cells/ctb_trim_dac.py
+	git diff --exit-code -- $(GENERATED)
+
+# CI's test command: unit tests, generated files, then every sign-off configuration; an open
+# row stays printed
+check: test generated
+	@test -n "$(CONFIGS)" || { echo "check: no configuration in signoff/"; exit 1; }
+	@mkdir -p build/check; status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; \
+	  { signoff run $$config; echo $$? > build/check/$$name.status; } 2>&1 | tee build/check/$$name.log; \
+	  test "$$(cat build/check/$$name.status)" = 0 || status=1; \
+	  tail -n 1 build/check/$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending || status=1; \
+	exit $$status
+
+# crossings of the specification's ranges, outside CI; an open row stays printed
+crossings: layout
+	signoff run crossings/ctb_crossings.toml -j 2; status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 

@@ -1,7 +1,6 @@
 * settle: 1 V steps at both ends and across the crossover, codes p = +31, n = -31
 .include cells/ctb_buffer.spice
 
-.param ladder=1
 .param vswitch=2.3
 .param low1=0.2 low2={vswitch-0.5} low3={vdd-1.2}
 
@@ -16,33 +15,9 @@ rin VIN INP 10k
 
 xbuf VDD 0 IBIAS INP OUT OUT TP5 TP4 TP3 TP2 TP1 TP0 TN5 TN4 TN3 TN2 TN1 TN0 ctb_buffer
 
-* p code +31
-rtp5 TP5 0 1k
-rtp4 TP4 VDD 1k
-rtp3 TP3 VDD 1k
-rtp2 TP2 VDD 1k
-rtp1 TP1 VDD 1k
-rtp0 TP0 VDD 1k
-
-* n code -31
-rtn5 TN5 VDD 1k
-rtn4 TN4 VDD 1k
-rtn3 TN3 VDD 1k
-rtn2 TN2 VDD 1k
-rtn1 TN1 VDD 1k
-rtn0 TN0 VDD 1k
-
-* ladder, or 10 pF alone
-rl1 OUT L1 {ladder*2k + (1-ladder)*1m}
-cl1 L1 0 {ladder*30p + (1-ladder)*10p}
-rl2 L1 L2 2k
-cl2 L2 0 {ladder*30p}
-rl3 L2 L3 2k
-cl3 L3 0 {ladder*30p}
-rl4 L3 L4 2k
-cl4 L4 0 {ladder*30p}
-rl5 L4 L5 2k
-cl5 L5 0 {ladder*30p}
+* column load and code pins
+.include benches/column.inc
+.param code_p=31 code_n=-31
 
 .control
 set num_threads=1

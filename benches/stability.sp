@@ -1,7 +1,6 @@
-* stability: loop gain broken at INN, seven input levels, codes zero
+* stability: loop gain broken at INN, input every 0.1 V and around the crossover, codes zero
 .include cells/ctb_buffer.spice
 
-.param ladder=1
 
 vdd VDD 0 {vdd}
 ibias VDD IBIAS 1u
@@ -15,31 +14,8 @@ xbuf VDD 0 IBIAS INP INN OUT TP5 TP4 TP3 TP2 TP1 TP0 TN5 TN4 TN3 TN2 TN1 TN0 ctb
 * A huge inductor with an injecting capacitor gave a wrong response from SPARSE at ff_hot.
 vinject INN OUT 0 ac 1
 
-* code pins low
-rtp5 TP5 0 1k
-rtp4 TP4 0 1k
-rtp3 TP3 0 1k
-rtp2 TP2 0 1k
-rtp1 TP1 0 1k
-rtp0 TP0 0 1k
-rtn5 TN5 0 1k
-rtn4 TN4 0 1k
-rtn3 TN3 0 1k
-rtn2 TN2 0 1k
-rtn1 TN1 0 1k
-rtn0 TN0 0 1k
-
-* ladder, or 10 pF alone
-rl1 OUT L1 {ladder*2k + (1-ladder)*1m}
-cl1 L1 0 {ladder*30p + (1-ladder)*10p}
-rl2 L1 L2 2k
-cl2 L2 0 {ladder*30p}
-rl3 L2 L3 2k
-cl3 L3 0 {ladder*30p}
-rl4 L3 L4 2k
-cl4 L4 0 {ladder*30p}
-rl5 L4 L5 2k
-cl5 L5 0 {ladder*30p}
+* column load and code pins
+.include benches/column.inc
 
 .control
 set num_threads=1
@@ -48,24 +24,28 @@ set num_threads=1
 * fallback is a 2 ms transient to the operating point.
 optran 1 1 1 1u 2m 0
 
-* levels around the crossover from the circuit's own switch bias
+* levels every 0.1 V from 0.2 V to VDD-0.2 V, then the crossover from the circuit's own
+* switch bias and 50 mV either side of it
 save vdd xbuf.vsw
 op
 let crossover = v(xbuf.vsw)
 let supply = v(vdd)
 echo "vsw_v = $&crossover"
-let levels = vector(7)
-let levels[0] = 0.2
-let levels[1] = 0.5
-let levels[2] = crossover - 0.1
-let levels[3] = crossover
-let levels[4] = crossover + 0.1
-let levels[5] = supply - 0.5
-let levels[6] = supply - 0.2
+let steps = floor((supply - 0.4)/0.1 + 0.5) + 1
+let count = steps + 3
+let levels = vector(count)
+let level = 0
+while level < steps
+  let levels[level] = 0.2 + 0.1*level
+  let level = level + 1
+end
+let levels[steps] = crossover - 0.05
+let levels[steps + 1] = crossover
+let levels[steps + 2] = crossover + 0.05
 
 save out inn
 let level = 0
-while level < 7
+while level < count
   let input = levels[level]
   set input_v = "$&input"
   alter vin dc = $input_v

@@ -10,6 +10,8 @@ xcmrr VDD VSS X1 M1 VBP VCP N ctb_cmrr_stage
 xoutput VDD VSS N X1 OUT VBP VBN ctb_output_stage
 
 * estimated wire loads
+* These stand for the routes between blocks at the top level, which are not drawn. The
+* wiring inside the input stage and the CMRR stage comes from their extraction.
 cwinp INP VSS 40f
 cwinn INN VSS 30f
 cwout OUT VSS 40f

@@ -2,29 +2,33 @@
 .subckt ctb_output_stage VDD VSS N X1 OUT VBP VBN
 
 * output pair
-xmop OUT P VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=121 ps=121 $ about 8 uA, close to weak inversion for gm3
-xmon OUT N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.6 ps=60.6 $ about 8 uA, close to weak inversion for gm3
+xmop OUT P VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=121 ps=121 $ about 8.4 uA at tt, close to weak inversion for gm3
+xmon OUT N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.6 ps=60.6 $ about 8.4 uA at tt, close to weak inversion for gm3
 
 * control source and sink
 xmsp P VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=8 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ 0.5 uA
 xmsn N VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
 
 * floating pair
+* xmfn sits in its own p-well on N (deep n-well). It carries about 4.2 V drain to source, and at
+* ff, 85 C its impact-ionization current (2 % of its drain current) left through VSS. That current
+* follows N, which gave N a net negative conductance and a loop gain of the wrong sign at DC.
+* With the body on N it returns to N.
 xmfp N VGP P VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.25 uA
-xmfn P VGN N VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 0.25 uA
+xmfn P VGN N N sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 0.25 uA
 
 * PMOS bias stack
-xms1 S1 S1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15.5 l=0.5 ad=4.495 as=4.495 pd=31.58 ps=31.58 $ sets the output pair near 8 uA, sized from simulation
+xms1 S1 S1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=17 l=0.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ sets the output pair near 9 uA, sized from simulation
 xms2 VGP VGP S1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xmfp
 xms3 VGP VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
 
 * NMOS bias stack
-xms4 S2 S2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=7.8 l=0.5 ad=2.262 as=2.262 pd=16.18 ps=16.18 $ NMOS side of the same loop
-xms5 VGN VGN S2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xmfn
+xms4 S2 S2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8.6 l=0.5 ad=2.494 as=2.494 pd=17.78 ps=17.78 $ NMOS side of the same loop
+xms5 VGN VGN S2 S2 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xmfn, body on its source as well
 xms6 VGN VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=8 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ 0.5 uA
 
 * compensation
 xcc1 OUT X1 sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ Cc1 3.9 pF, slew 0.5 V/us from I_T
 xrz OUT Z VSS sky130_fd_pr__res_high_po w=0.35 l=8 $ Rz 8 kOhm, zero past the crossover
-xcc2 Z N sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ Cc2 1.15 pF, about 2 gm2 CL / gm3 for 10 pF
+xcc2 Z N sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ Cc2 0.8 pF, phase margin 64 degrees or more with either load
 .ends ctb_output_stage

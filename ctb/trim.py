@@ -111,8 +111,8 @@ class Fixture:
         self.analysis("op")
         return (self.session.value("v(out)") - vin) * 1e3
 
-    def residual_mv(self):
-        """Largest |error| over the input sweep from 0.2 V to VDD-0.2 V, in mV."""
+    def sweep(self):
+        """Input and output over the sweep from 0.2 V to VDD-0.2 V, in V."""
         first, last = SWEEP_MARGIN, self.vdd - SWEEP_MARGIN
         count = int(round((last - first) / SWEEP_STEP)) + 1
         self.analysis(f"dc vinput {first:.6g} {last:.6g} {SWEEP_STEP:.6g}")
@@ -120,7 +120,28 @@ class Fixture:
         outputs = self.session.vector("v(out)")
         if inputs.size != count or outputs.size != count:
             raise SpiceError(f"the input sweep gave {outputs.size} points of {count}")
-        return float(np.max(np.abs(outputs - inputs))) * 1e3
+        return inputs, outputs
+
+
+def residual_mv(inputs, outputs):
+    """Largest |error| over the sweep, in mV."""
+    return float(np.max(np.abs(np.asarray(outputs) - np.asarray(inputs)))) * 1e3
+
+
+def gain_error_pct(inputs, outputs):
+    """Endpoint gain of the sweep less one, in %, so that the offset drops out."""
+    inputs = np.asarray(inputs, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if inputs.size < 2 or outputs.size != inputs.size:
+        raise ReadingError(f"a gain needs two or more sweep points, got {inputs.size} inputs"
+                           f" and {outputs.size} outputs")
+    span = inputs[-1] - inputs[0]
+    if span <= 0:
+        raise ReadingError(f"the sweep spans {span:g} V")
+    error = ((outputs[-1] - outputs[0]) / span - 1) * 100
+    if not np.isfinite(error):
+        raise ReadingError(f"the sweep's endpoints give a gain error of {error}")
+    return float(error)
 
 
 @dataclass(frozen=True)
@@ -128,6 +149,7 @@ class Outcome:
     code_p: int
     code_n: int
     residual_mv: float
+    gain_error_pct: float
     out_of_range: tuple
     seconds: float
 
@@ -171,11 +193,12 @@ def run(header, netlist, vdd, temp, log=None, top=None):
 
     part.supply(vdd)
     part.temperature(temp)
-    residual = part.residual_mv()
+    inputs, outputs = part.sweep()
 
     recheck(part, p)
     ends = tuple(name for name, result in (("p", p), ("n", n)) if result.out_of_range)
-    return Outcome(p.code, n.code, residual, ends, time.monotonic() - started)
+    return Outcome(p.code, n.code, residual_mv(inputs, outputs), gain_error_pct(inputs, outputs),
+                   ends, time.monotonic() - started)
 
 
 @contextlib.contextmanager
@@ -203,6 +226,7 @@ def figures(outcome):
         f"within_0p9mv = {int(outcome.residual_mv <= TIGHT_MV)}",
         f"within_2p5mv = {int(outcome.residual_mv <= LOOSE_MV)}",
         f"residual_mv = {outcome.residual_mv:.4f}",
+        f"gain_error_pct = {outcome.gain_error_pct:.6g}",
         f"code_p = {outcome.code_p}",
         f"code_n = {outcome.code_n}",
     ]

@@ -89,3 +89,49 @@ either load, slew limited at about 0.35 V/us (``settle`` bench at every corner,
 ``signoff sim``). Cc1 went down to 3.9 pF, which brings
 the slowest step to 4.1 us (ss_cold, 10 pF) and leaves the smallest phase margin at
 56 degrees (ss_cold, ladder), both from the sign-off run in the README.
+
+Unit fingers and the DAC reference
+----------------------------------
+
+Before drawing, the matched devices of the input stage and the CMRR stage were
+rewritten as the layout's unit fingers, and every PMOS source of the core became a
+count of the 2.2 x 8 um bias unit (the tail four, each folding source five, the CMRR
+tail three). The first try made the DAC reference half a unit, two bias units in
+series. It carried 0.228 uA instead of 0.25 uA, because the lower device sits with
+its body on VDD and its source below it, so the body effect cuts its current. The
+DAC step fell to 0.455 mV and the range to 14.1 mV at tt, under the 14.4 mV of
+dac_range_typical (``signoff sim signoff/cooltrimbuffer.toml dac --corner tt
+--samples 0``, schematic). The reference is now one whole bias unit (I_T/4) into a
+64-unit diode, so every ratio from the tail to a DAC unit is a count. The step came
+back to 0.481 to 0.485 mV and the range to 14.9 mV in the same run. It costs 0.25 uA
+in each DAC.
+
+Implant spacing in the drawn rows
+---------------------------------
+
+The first drawing put a p+ implant over each finger, with 0.42 um between
+diffusions, and the KLayout deck reported 13 psdm.1 spacing errors in the CMRR stage
+(``signoff run signoff/ctb_core.toml --only drc,lvs``). One implant, and one hvntm
+layer for the 5 V nfets, now covers each row's diffusions.
+
+Unbalanced wiring of matched nets
+---------------------------------
+
+On the first extraction the matched nets differed by 14 to 18 % (INP/INN by
+9.3 fF, FPL/FPR 5.9 fF, FNL/FNR 6.2 fF, X1/M1 1.7 fF). With one fixed track order,
+one net of each pair ran beside a different neighbour (INN beside VSW, FPR beside
+PS), and the VSW column sat 0.5 um from the FNR column. The second row of every
+group now takes the mirrored track order, the two tracks of a pair trade places at
+the row centre, and the VSW column moved to 4.5 um from FNR. All four pairs are now
+within 1 % (``signoff extract signoff/ctb_core.toml ctb_input_stage
+ctb_cmrr_stage``, extracted).
+
+Rows of the bottom mirror
+-------------------------
+
+Drawn as two rows of 16 um gates, the bottom mirror alone is about 41 um tall, and
+the input stage would have come out near 107 um high against its 100 um budget. It
+is one row, ``D A B B A B A A B D``, which keeps A and B on one centroid. For the
+same reason the n pair and the substrate devices share the bottom band, so the
+n-tail mirror and the bottom cascodes are mirrored about their own group's axis
+rather than the cell's.

@@ -6,6 +6,9 @@ the specification and the plan, and a second time later on the same two document
 Nothing was simulated in either review. Each finding is listed below with the case
 that showed it, how serious it was, what the design does about it and which run
 keeps it covered. R1 to R12 come from the first review, N1 to N3 from the second.
+S1 to S8 and L1 to L6 come from a third review, held when the first cut landed. Its
+S-findings were read from the landed circuit and its waveforms, its L-findings from
+the plan for the drawn core, the model and the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -123,3 +126,100 @@ keeps it covered. R1 to R12 come from the first review, N1 to N3 from the second
      - The model, when built, must carry gain error, temperature drift with the
        current part, settling and noise, each compared with a transistor run.
      - not built yet, listed as pending
+   * - S1
+     - A sweep of 31 input levels gives 55.0 degrees at ss_cold with the ladder, where
+       seven levels gave 56.0. Five degrees is all that is left before the layout adds
+       capacitance at X1, N, M1 and the folding nodes.
+     - serious
+     - The stability bench sweeps every 0.1 V from 0.2 V to VDD-0.2 V plus VSW and
+       VSW +- 0.05 V. The output stage was reworked for 60 degrees on the schematic
+       before the core was drawn (design notes).
+     - ``stability`` on the extracted core, both loads, every corner
+   * - S2
+     - Gain error was measured on the matched schematic with codes zero, where the
+       specification states it after trim.
+     - serious
+     - The trim bench prints ``gain_error_pct``, the endpoint gain of the trimmed
+       sweep less one, on every sample. The nominal ``gain`` bench is dropped.
+     - gain_error on 50 samples at 27 C, 4.5 V and 5.5 V; pytest of the figure
+   * - S3
+     - CMRR judged on the matched schematic reads 130 dB and says nothing. On ten
+       mismatch samples the same bench gives 85 to 104 dB.
+     - serious
+     - The stretch row runs 20 mismatch samples.
+     - cmrr (stretch), 20 samples
+   * - S4
+     - The 5 V models are binned in width. Sources sized from simulated currents sit
+       in other bins than their diodes, and a device drawn as fingers simulates as
+       fingers once extracted, which moves the currents again.
+     - serious
+     - Every matched device of the core is written as the layout's unit fingers.
+       Every PMOS source of the core and the DAC reference are counts of one bias
+       unit, and each DAC diode has 64 units, so every ratio is a count.
+     - every row on the extracted core; ``dac`` rows
+   * - S5
+     - Noise is 117.4 of 120 uVrms at ff_hot, with the bias reference devices among
+       the largest contributors.
+     - minor (stretch)
+     - See the noise entry of the design notes.
+     - noise (stretch)
+   * - S6
+     - CI did not regenerate the DAC netlist or build any layout from source.
+     - minor
+     - ``make check`` regenerates the DAC netlist and the GDS before the sign-off and
+       fails when a committed generated file differs from its generator's output.
+     - ``.ci/run``
+   * - S7
+     - Every deck repeated the twelve code-pin resistors and the load.
+     - minor
+     - One included fixture holds the column load and the code-pin drivers.
+     - every bench
+   * - S8
+     - The dac deck fell back to a transient operating point at some codes.
+     - minor
+     - See the DAC entry of the design notes. The leak guard stays.
+     - ``dac``
+   * - L1
+     - Model parameters taken from a deck of one block alone come from another part,
+       because the kit draws mismatch per device in the order of the deck.
+     - serious
+     - The model bench will load exactly the trim fixture's deck for each sample and
+       read every parameter through pins and labelled nets.
+     - not built yet, listed as pending (model_agreement, model)
+   * - L2
+     - The model's equation missed the DAC error at the chosen code, the DAC steering
+       split and each pair's common-mode slope, and the slew rate from I_T/Cc1 is 20 %
+       optimistic.
+     - serious
+     - Those terms and a measured slew rate go into the model.
+     - not built yet, listed as pending (model)
+   * - L3
+     - A dummy tied to a rail inside a well on another net forward-biases that well,
+       and LVS drops shorted dummies without a word.
+     - serious
+     - Every dummy sits on its own diffusion island with gate, source and drain on its
+       own well's body net (PS, NS, CS, or the rail of a rail well).
+     - DRC and LVS of ``signoff/ctb_core.toml``; core_pretrim_offset on the extracted
+       core
+   * - L4
+     - Nothing saw the common-centroid patterns. A row drawn ``S S A A B B S S``
+       passes DRC and LVS and moves no simulated row.
+     - serious
+     - ``layout.measure`` reads the gate-area centroid of each side of every matched
+       group from the GDS, and each matched net pair's capacitance from the
+       extraction.
+     - layout_centroid and layout_matched_nets; pytest on symmetric and swapped
+       patterns in both orders; the planted layout fault (two exchanged fingers)
+   * - L5
+     - A datasheet would print the matched schematic's CMRR, a comparison curve with
+       no circuit, and the core's area as the macro's.
+     - serious
+     - CMRR from the mismatch samples, no comparison curve without a transistor
+       circuit, the macro's area as an estimate with its basis.
+     - not built yet, listed as pending (datasheet)
+   * - L6
+     - The extracted core, the model bench and the core configuration push CI
+       towards 30 minutes.
+     - minor
+     - CI time is counted on a fresh clone and given in the README.
+     - ``.ci/run``

@@ -13,7 +13,7 @@ from ctb.trim import N_INPUT, P_INPUT, Fixture, fixture
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
 LEAVES = ("ctb_bias", "ctb_input_stage", "ctb_trim_dac", "ctb_cmrr_stage", "ctb_output_stage")
-FIGURES = ("within_0p9mv", "within_2p5mv", "residual_mv", "code_p", "code_n")
+FIGURES = ("within_0p9mv", "within_2p5mv", "residual_mv", "gain_error_pct", "code_p", "code_n")
 
 
 def buffer_files(folder, work):
@@ -65,6 +65,7 @@ def test_bench_prints_figures(tmp_path):
     values = dict(line.split(" = ") for line in lines)
     assert values["within_0p9mv"] in ("0", "1") and values["within_2p5mv"] in ("0", "1")
     assert float(values["residual_mv"]) >= 0
+    assert abs(float(values["gain_error_pct"])) < 1
     assert -31 <= int(values["code_p"]) <= 31 and -31 <= int(values["code_n"]) <= 31
 
 
