@@ -58,16 +58,43 @@ The quiescent current with both codes at full scale was 24.3 uA (``sf``), 22.3 u
 (``ss_cold_low_rc``) and 26.8 uA (``ff_hot_high_rc``). The specification's 24 uA holds
 at typical only, so the two figures above it are recorded and gate nothing.
 
+Extracted core
+--------------
+
+The same configuration was run again with the input stage and the CMRR stage taken
+from their C-only extraction and the other three blocks as schematics (``signoff run
+crossings/ctb_crossings.toml``, 25 December 2026, 5.4 minutes on 8 cores). It ended in
+SIGNOFF PASS with every row met at every crossing.
+
+==================  ===========  ==========  ==========  ===============  ===============  ===========
+Corner              Function     Pre-trim    Pre-trim    Phase margin     DAC step         DAC range
+                    (mV, worst)  p (mV)      n (mV)      ladder / 10 pF   p / n (mV)       p / n (mV)
+==================  ===========  ==========  ==========  ===============  ===============  ===========
+``sf``              0.140        0.0018      0.0016      63.6 / 69.2      0.488 / 0.489    15.12 / 15.16
+``fs``              0.263        0.0022      0.0017      62.6 / 69.6      0.474 / 0.481    14.69 / 14.91
+``ff_hot_4v5``      0.032        0.0019      0.0018      58.8 / 59.7      0.545 / 0.574    16.89 / 17.81
+``ss_cold_5v5``     0.080        0.0023      0.0017      67.6 / 75.6      0.430 / 0.411    13.32 / 12.74
+``ss_cold_low_rc``  0.092        0.0014      0.0013      59.3 / 56.2      0.426 / 0.415    13.21 / 12.86
+``ff_hot_high_rc``  0.098        0.0029      0.0022      67.8 / 79.1      0.550 / 0.570    17.03 / 17.65
+==================  ===========  ==========  ==========  ===============  ===============  ===========
+
+The extraction takes one to two degrees of phase margin and leaves the DC figures
+where they were. The smallest DAC step between neighbouring codes was 0.978 of the
+mean, and the quiescent current figures equal those of the schematic run to 0.1 uA.
+No dac run fell back to a transient operating point here, although every sweep point
+still needed dynamic gmin stepping.
+
 What to watch
 -------------
 
-The thinnest phase margin is 57.6 degrees, with 10 pF at ss, 4.5 V, -20 C with low R
-and C. The sign-off corner ss_cold, with high R and C, gives 75.9 degrees with the same
-load (``signoff sim signoff/cooltrimbuffer.toml stability --schematic``, schematic), so
-the passives move it more than the supply does. The thinnest DAC range is
-12.74 mV for the n DAC at ss, 5.5 V, -20 C, 0.24 mV above its row.
+The thinnest phase margin is 57.6 degrees on the schematic and 56.2 degrees on the
+extracted core, with 10 pF at ss, 4.5 V, -20 C with low R and C. The sign-off corner
+ss_cold, with high R and C, gives 75.9 degrees with the same load (``signoff sim
+signoff/cooltrimbuffer.toml stability --schematic``, schematic), so the passives move it
+more than the supply does. The thinnest DAC range is 12.74 mV for the n DAC at ss, 5.5
+V, -20 C, 0.24 mV above its row.
 
-At ss, 5.5 V, -20 C the dac deck needed ngspice's transient fallback at four codes. The
-deck's check on the current through the input resistor held (under 1 uV at every code),
-so the figures are settled operating points, but the cause is not found yet and stands
-in the pending list.
+In the schematic run the dac deck needed ngspice's transient fallback at four codes at
+ss, 5.5 V, -20 C, and in the extracted run at none. The deck's check on the current
+through the input resistor held at every code, so the figures are settled operating
+points. The cause is not found yet and stands in the pending list.

@@ -135,3 +135,73 @@ is one row, ``D A B B A B A A B D``, which keeps A and B on one centroid. For th
 same reason the n pair and the substrate devices share the bottom band, so the
 n-tail mirror and the bottom cascodes are mirrored about their own group's axis
 rather than the cell's.
+
+Loop gain of the wrong sign at ff_hot
+-------------------------------------
+
+Once the stability bench swept every 0.1 V, ff_hot failed from 2.7 V to 4.1 V with a
+loop gain that was negative at DC, a range that the seven levels of the first cut had
+stepped over. The floating NMOS xmfn of the output stage carries about 4.2 V from
+drain to source there, and its impact-ionization current (6.3 nA of 265 nA) left
+through its body on VSS. That current follows N, so N saw a net negative conductance.
+A series-source probe at 3.0 V read a loop gain of -2.3e8 at 10 uHz (scratch
+stability deck at ff_hot, schematic). The body of xmfn now sits on N and that of its
+copy xms5 on S2, so the current returns to its own node and the loop gain reads
++2e7. Both devices will need an isolated p-well over deep n-well when the output
+stage is drawn.
+
+Output stage re-centred for 60 degrees
+--------------------------------------
+
+The body ties raised the quiescent current to 23.8 uA at tt, and widening the stack
+diodes xms1 (17 um) and xms4 (8.6 um) brought it to 23.3 uA. The smallest margin on
+the schematic was 54.2 degrees (ss_cold, ladder), held back by Cc2 at 1.15 pF. At
+0.8 pF the ss_cold ladder margin went to 65.8 degrees and the 10 pF margin at ff_hot
+stayed at 67.4 degrees, with settling 4.1 us at worst (ss_cold, 10 pF). A larger Cc1
+also helped (64.6 degrees with 48 um sides) but slows the slew, so it was left at
+3.9 pF. (``signoff sim signoff/cooltrimbuffer.toml stability`` and ``settle`` at the
+three corners with both loads, schematic.)
+
+CMRR fault on the extracted core
+--------------------------------
+
+The planted fault that exchanged the CMRR stage's inputs patched the stage's
+schematic. Once the stage is simulated from its extraction that patch changes no
+bench, and function_typical read 0.307 mV with it (``signoff sim ... function`` on a
+patched copy). The fault now exchanges X1 and M1 on the stage's instance in
+``ctb_buffer``, which the benches still read, and function_typical sees OUT latch at
+the rail.
+
+Gmin stepping in every DC sweep
+-------------------------------
+
+Every point of every DC sweep needs ngspice's dynamic gmin stepping, even with 1 mV
+steps. It stays without the DACs, without the code drivers, without the n-tail bleed,
+and with reltol 1e-4, vntol 1 uV or itl2 1000 (scratch decks at tt, schematic). The
+dac deck no longer falls back to a transient operating point at tt, ss_cold or ff_hot,
+but on the schematic it did at four codes at ss, 5.5 V, -20 C (crossings run). The
+cause is not found, and the item stays in the pending list.
+
+Noise
+-----
+
+Noise at ff_hot fell from 117.4 to 112.0 uVrms with the new output stage (``noise``
+bench, schematic). The largest contributors are the bias devices xmb1 (36.7 uV),
+xmb0 (26.5 uV) and xmb11 (23.4 uV). Four times their area gave 113.5 uVrms, so their
+noise is not flicker noise. Narrower and longer devices (w 2 and 1 at l 16) gave
+110.1 uVrms but cut the supply current by 1.45 uA and would re-centre every current,
+so they were not taken.
+
+Cost of a trim run
+------------------
+
+With the unit-finger core a trim run took 25.7 s on average (40.4 s at most) in the
+sign-off run, against 8.0 s for the first cut, and the whole run took 43 minutes. Each
+cold operating point of the search needs about a thousand Newton iterations of gmin
+stepping, twice the first cut's, and each iteration costs more with the larger matrix
+(``rusage`` of scratch trim fixtures at tt, schematic). Swapping blocks between the two
+versions put most of it on the input stage's fingers. A ``.nodeset`` on the bias nets,
+X1, M1, N, FPL and FPR halved the search time and gave the same codes and residuals
+to 3 nV, but a nodeset on the output stage's node P made one operating point fail, and
+options such as ``noopiter``, ``itl1``, ``gminsteps`` and ``rshunt`` saved nothing. No
+nodeset is used yet, and the CI time stands in the pending list.

@@ -70,7 +70,7 @@ def draw(cell, path):
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
     axes.tick_params(labelsize=7)
-    axes.set_title(f"{cell.name}, {width:.1f} um x {height:.1f} um", fontsize=9)
+    axes.set_title(f"{cell.name}, {width:.1f} um x {height:.1f} um, drawn by layout/plot.py", fontsize=9)
     step = _scale_um(width)
     axes.add_artist(AnchoredSizeBar(axes.transData, step, f"{step} um", "lower left", pad=0.2, frameon=False, size_vertical=0,
                                     bbox_to_anchor=(1.01, 0.0), bbox_transform=axes.transAxes, fontproperties={"size": 7}))

@@ -33,56 +33,78 @@ that pair.
 
 ## Results
 
-Figures from the sign-off run of the first cut (`signoff run signoff/cooltrimbuffer.toml`,
-corners tt, ss_cold and ff_hot, 50 fixed mismatch seeds where the row asks for them).
-Every figure is from schematic transistors with estimated wire loads. No layout is
-drawn yet, so the rows that the specification judges on the extracted core are shown
-on the schematic.
+Figures from the sign-off run `signoff run signoff/cooltrimbuffer.toml` of 25 December 2026
+(corners tt, ss_cold and ff_hot, 50 fixed mismatch seeds where the row asks for them). The
+input stage and the CMRR stage are simulated from the C-only extraction of their drawn
+layout, and the bias generator, the trim DACs and the output stage from their schematics
+with estimated wire loads. In the table, "extracted" marks a figure taken with that netlist.
+signoff itself prints these rows as met on the schematic, because three blocks are not drawn.
 
-| Row | Limit | Worst figure | Where |
-|---|---|---|---|
-| function_typical | within 0.9 mV | 0.079 mV | tt |
-| function_corners | within 2.5 mV | 0.26 mV | ss_cold |
-| pretrim_offset_p | within 12 mV | -5.39 mV | ff_hot, sample 31 |
-| pretrim_offset_n | within 12 mV | -6.58 mV | ff_hot, sample 31 |
-| residual_27c | 98 % within 0.9 mV | 100 % (largest residual 0.44 mV) | ss_cold, 5.5 V |
-| residual_temperature | 98 % within 2.5 mV | 100 % (largest residual 0.86 mV) | ff_hot, 85 C |
-| gain_error | within 0.1 % | -1.3e-5 % | ff_hot |
-| settling | 5 us or less | 4.13 us | ss_cold, 10 pF |
-| phase_margin | 50 degrees or more | 56.0 degrees | ss_cold, ladder |
-| quiescent | 24 uA or less | 22.1 uA | tt |
-| model_agreement | 0.2 mV or less | not built | |
-| noise (stretch) | 120 uVrms or less | 117.4 uVrms | ff_hot |
-| cmrr (stretch) | 70 dB or more | 130.5 dB | ff_hot |
+| Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|
+| function_typical | within 0.9 mV | 0.307 mV | tt | extracted |
+| function_corners | within 2.5 mV | 0.307 mV | tt | extracted |
+| pretrim_offset_p | within 12 mV | 6.29 mV | ff_hot, sample 13 | extracted |
+| pretrim_offset_n | within 12 mV | -6.89 mV | ff_hot, sample 35 | extracted |
+| residual_27c | 98 % within 0.9 mV | 100 % (largest residual 0.44 mV) | ff_hot, 4.5 V, sample 50 | extracted |
+| residual_temperature | 98 % within 2.5 mV | 100 % (largest residual 1.13 mV) | ff_hot, 85 C, sample 31 | extracted |
+| gain_error | within 0.1 % | -0.0109 % | tt, 4.5 V, sample 46 | extracted |
+| settling | 5 us or less | 4.07 us | ss_cold, 10 pF | extracted |
+| phase_margin | 50 degrees or more | 61.8 degrees | ff_hot, ladder | extracted |
+| quiescent | 24 uA or less | 23.3 uA | tt | extracted |
+| model_agreement | 0.2 mV or less | not built | | model |
+| noise (stretch) | 120 uVrms or less | 116.5 uVrms | ff_hot | extracted |
+| cmrr (stretch) | 70 dB or more | 85.1 dB | tt, sample 16 | extracted |
 
 The project adds its own rows on the trim DACs, measured at every code at both trim
-points:
+points, in the same run:
 
-| Row | Limit | Worst figure | Where |
-|---|---|---|---|
-| dac_step_typical | 0.43 to 0.53 mV | 0.480 to 0.483 mV | tt |
-| dac_step_corners | 0.38 to 0.60 mV | 0.425 to 0.554 mV | ss_cold, ff_hot |
-| dac_range_typical | 14.4 mV or more | 14.88 mV | tt |
-| dac_range_corners | 12.5 mV or more | 13.19 mV | ss_cold |
-| dac_monotonic | smallest step 0.5 of the mean or more | 0.977 | ff_hot |
+| Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|
+| dac_step_typical | 0.43 to 0.53 mV | 0.481 to 0.485 mV | tt | extracted |
+| dac_step_corners | 0.38 to 0.60 mV | 0.415 to 0.570 mV | ss_cold, ff_hot | extracted |
+| dac_range_typical | 14.4 mV or more | 14.91 mV | tt | extracted |
+| dac_range_corners | 12.5 mV or more | 12.86 mV | ss_cold | extracted |
+| dac_monotonic | smallest step 0.5 of the mean or more | 0.978 | ff_hot | extracted |
 
-Open items are listed in `signoff/pending`, which CI prints. They are the Python
-model and its agreement row, the core layout with its checks, the two planted faults
-that wait for those parts, the datasheet, and the runs at the crossings of the
-specification's ranges.
+The drawn core has its own configuration, `signoff/ctb_core.toml`. Its run of the same day
+(`signoff run signoff/ctb_core.toml`) ended in SIGNOFF PASS: no DRC error in the KLayout deck
+or in Magic's rules, LVS matched for both cells, and the planted layout fault was caught.
+
+| Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|
+| core_pretrim_offset | within 12 mV | -6.62 mV | tt, sample 35 | extracted |
+| layout_centroid | 0.01 um or less | 0 um, every matched group in x and y | | drawn layout |
+| layout_matched_nets | 1 or less (of the larger of 2 % and 0.5 fF) | 0.50 (FNL/FNR, 56.3 and 56.9 fF) | | extracted |
+| ctb_input_stage.area_um2 | budget 100 x 100 um | 9,310 um2 (96.2 x 96.8 um) | | drawn layout |
+| ctb_cmrr_stage.area_um2 | budget 40 x 50 um | 1,259 um2 (31.6 x 39.8 um) | | drawn layout |
+
+The crossings of the specification's ranges (skewed processes, each extreme process at the
+other end of the supply, passives against transistors) are run outside CI by `make
+crossings`. Every row was met there on the schematic and again on the extracted core, and
+`doc/crossings.rst` gives the figures.
+
+Open items are listed in `signoff/pending`, which CI prints. They are the Python model
+with its agreement row and its planted fault, the datasheet, the DAC deck's transient
+fallback at one crossing, and the CI time.
 
 ## Using it
 
 ```
 make demo     # staircase at typical, then one mismatch sample trimmed and swept
-make check    # CI's test command: pytest, then the whole sign-off
+make check    # CI's test command: pytest, generated files, then every configuration in signoff/
+make layout   # GDS of the drawn core under build/layout
+make crossings  # the crossings of the specification's ranges, outside CI
 make gmid     # gm/ID, ID/W, gm/gds and ft tables of both devices under build/gmid
 make sim BENCH=stability CORNER=ff_hot   # one bench at one corner while designing
 ```
 
 `signoff` is a tool that the project needs on the path. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. While the items in `signoff/pending` are open it
-ends with SIGNOFF OPEN. `make check` fails on SIGNOFF FAIL or SIGNOFF ERROR. The
+ends with SIGNOFF OPEN. Before the sign-off, `make check` rebuilds the DAC netlist and the
+layout from their generators and fails when a committed generated file differs from
+what its generator writes now. It fails on SIGNOFF FAIL or SIGNOFF ERROR of either
+configuration. The
 Python packages come from `requirements.txt`, and `.ci/run` installs them into a
 virtual environment of its own under `build/`.
 
@@ -112,10 +134,28 @@ search in one ngspice process for each mismatch sample and then sweeps the input
 0.2 V to VDD-0.2 V in 10 mV steps at the row's supply and temperature. It measures the
 p trim point again at the end and fails if the sample has moved.
 
-In the sign-off run above, one sample took 8.0 s on average and 15.5 s at most, with
-eight samples running at once on eight cores. The whole spec check took 13 minutes, and
-`.ci/run` took 13.7 minutes from a fresh clone with an empty HOME (pytest, the sign-off
-run and both planted faults).
+The same sweep gives the gain error after trim, the endpoint gain less one.
+
+In the sign-off run above, one sample took 25.7 s on average and 40.4 s at most, with
+eight samples running at once on eight cores, and the whole run took 43 minutes. Each
+operating point of the search starts cold and needs about a thousand Newton iterations
+of gmin stepping with the unit-finger core, three times the cost of the first cut.
+`.ci/run` time on a fresh clone is given below.
+
+## Drawn core
+
+`layout/core.py` draws `ctb_input_stage` and `ctb_cmrr_stage` with gdstk, every matched
+device as fingers of one unit in a common-centroid row, with dummies on their own well's
+body net and a tap ring around every well. The n pair sits in an isolated p-well over
+deep n-well. Both cells are checked by Magic, KLayout and netgen through
+`signoff/ctb_core.toml`, and their C-only extraction replaces the schematics in every
+bench of the buffer. `layout/measure.py` reads the gate-area centroid of both sides of
+every matched group back from the GDS and the wiring capacitance of the matched nets
+from the extraction, because no simulated row sees a pattern. `layout/plot.py` draws the
+two pictures below from the same GDS.
+
+![ctb_input_stage](doc/ctb_input_stage.png)
+![ctb_cmrr_stage](doc/ctb_cmrr_stage.png)
 
 ## Layout of the repository
 
@@ -123,8 +163,10 @@ run and both planted faults).
 |---|---|
 | `cells/` | one SPICE subcircuit for each block, and the top level `ctb_buffer.spice` |
 | `cells/ctb_trim_dac.py` | writes `ctb_trim_dac.spice`, whose unit mirrors are too regular to keep by hand |
-| `benches/` | plain ngspice testbenches, one for each figure group |
+| `benches/` | plain ngspice testbenches, one for each figure group, and `column.inc`, the column load and code-pin drivers that they include |
+| `layout/` | the gdstk script of the core, the centroid and matched-net measurement, the layout plots |
 | `ctb/` | gm/ID sweeps, the trim search and its link to libngspice |
-| `tests/` | pytest of the search and the measurement, planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review and the design notes |
+| `tests/` | pytest of the search and the measurements, planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations of the buffer and the drawn core, the locked limits and the pending list |
+| `crossings/` | the configuration of the crossing runs, kept out of CI |
+| `doc/` | the design review, the design notes, the crossing results and the layout plots |
