@@ -140,7 +140,9 @@ In the sign-off run above, one sample took 25.7 s on average and 40.4 s at most,
 eight samples running at once on eight cores, and the whole run took 43 minutes. Each
 operating point of the search starts cold and needs about a thousand Newton iterations
 of gmin stepping with the unit-finger core, three times the cost of the first cut.
-`.ci/run` time on a fresh clone is given below.
+`.ci/run` took 44 minutes (2,666 s) from a fresh clone with an empty HOME on 8 cores
+(pytest, the generated files, both sign-off configurations and the three planted faults).
+That is over the specification's aim of 30 minutes, and it stands in the pending list.
 
 ## Drawn core
 
