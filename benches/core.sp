@@ -13,21 +13,8 @@ rin VIN INP 10k
 
 xbuf VDD 0 IBIAS INP OUT OUT TP5 TP4 TP3 TP2 TP1 TP0 TN5 TN4 TN3 TN2 TN1 TN0 ctb_buffer
 
-* code pins low
-rtp5 TP5 0 1k
-rtp4 TP4 0 1k
-rtp3 TP3 0 1k
-rtp2 TP2 0 1k
-rtp1 TP1 0 1k
-rtp0 TP0 0 1k
-rtn5 TN5 0 1k
-rtn4 TN4 0 1k
-rtn3 TN3 0 1k
-rtn2 TN2 0 1k
-rtn1 TN1 0 1k
-rtn0 TN0 0 1k
-
-* the ladder is open at DC, so OUT carries no load here
+* column load and code pins
+.include benches/column.inc
 
 .control
 set num_threads=1
