@@ -2,7 +2,7 @@ CONFIG := signoff/cooltrimbuffer.toml
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all gmid layout generated check crossings demo sim test clean
+.PHONY: all gmid layout generated check crossings demo sim test clean datasheet
 
 all: gmid
 
@@ -43,6 +43,10 @@ crossings: layout
 	signoff run crossings/ctb_crossings.toml -j 2; status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# plots and results table of the datasheet, from the last sign-off runs of both configurations
+datasheet:
+	python3 -m ctb.plots
 
 demo:
 	signoff sim $(CONFIG) function --corner tt --samples 0

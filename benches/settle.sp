@@ -32,6 +32,12 @@ reset
 
 save vin out
 tran 10n 170u 0 10n
+
+* waveform for the datasheet, one time column and a header
+set wr_singlescale
+set wr_vecnames
+wrdata step_response.txt v(vin) v(out)
+
 compose edges values 10u 30u 70u 90u 130u 150u
 let step = 0
 while step < 6

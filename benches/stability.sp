@@ -24,6 +24,10 @@ set num_threads=1
 * fallback is a 2 ms transient to the operating point.
 optran 1 1 1 1u 2m 0
 
+* wrdata files with one frequency column and a header
+set wr_singlescale
+set wr_vecnames
+
 * levels every 0.1 V from 0.2 V to VDD-0.2 V, then the crossover from the circuit's own
 * switch bias and 50 mV either side of it
 save vdd xbuf.vsw
@@ -49,11 +53,20 @@ while level < count
   let input = levels[level]
   set input_v = "$&input"
   alter vin dc = $input_v
+
+  * vectors of the op plot are out of reach once ac has run, so the choice is kept in a variable
+  let crossing = level eq steps + 1
+  set crossing_level = "$&crossing"
   ac dec 40 10u 1g
   let loop = -v(out)/v(inn)
   let gain_db = db(loop)
   let phase_deg = cph(loop)*180/pi
   let logf = log10(real(frequency))
+
+  * loop gain at the crossover for the datasheet
+  if $crossing_level
+    wrdata loop_gain.txt gain_db phase_deg
+  end
   let index = vector(length(loop))
 
   * first point below unity gain

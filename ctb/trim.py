@@ -17,30 +17,45 @@ TRIM_TEMP = 27.0
 P_INPUT = 0.5
 N_INPUT = 4.5
 SWEEP_MARGIN = 0.2
-SWEEP_STEP = 0.01
+
+# input sweep: 10 mV steps over the crossover, coarser where the error only has its slope
+COARSE_STEP = 0.05
+FINE_STEP = 0.01
+FINE_FROM = 1.6
+FINE_TO = 2.9
+LOW_STEPS = 28
+FINE_STEPS = 130
+HIGH_STEPS = 48
+CROSSOVER_MARGIN = 0.3
+GRID_BASE = 100
 MOVED_LIMIT_MV = 0.01
 TIGHT_MV = 0.9
 LOOSE_MV = 2.5
 
-TOP = Path(__file__).resolve().parent.parent / "cells" / "ctb_buffer.spice"
-PINS = [f"TRIM{pair}{bit}" for pair in "PN" for bit in range(5, -1, -1)]
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "cells" / "ctb_buffer.spice"
+COLUMN = ROOT / "benches" / "column.inc"
+PINS = [f"T{pair}{bit}" for pair in "PN" for bit in range(5, -1, -1)]
+LABELLED = ("VSW", "X1", "M1", "N", "FPL", "FPR")
 
 
 class MismatchMoved(RuntimeError):
     pass
 
 
+def grid_input():
+    """Input of the fixture's source SET: itself below GRID_BASE, the sweep grid's point k at GRID_BASE + k."""
+    index = f"(v(SET)-{GRID_BASE})"
+    high_step = f"((v(VDD)-{SWEEP_MARGIN + FINE_TO:g})/{HIGH_STEPS})"
+    grid = (f"{SWEEP_MARGIN:g} + {COARSE_STEP:g}*min({index},{LOW_STEPS})"
+            f" + {FINE_STEP:g}*min(max({index}-{LOW_STEPS},0),{FINE_STEPS})"
+            f" + {high_step}*max({index}-{LOW_STEPS + FINE_STEPS},0)")
+    return f"v(SET) < {GRID_BASE / 2:g} ? v(SET) : {grid}"
+
+
 def fixture(header, netlist, top=None, shift=False):
     """The test fixture deck. With shift, a source (vshift) sits in series with INP."""
     feed = "rin IN INS 10k\nvshift INP INS 0" if shift else "rin IN INP 10k"
-    ladder = []
-    node = "OUT"
-    for section in range(1, 6):
-        ladder += [f"rl{section} {node} L{section} 2k", f"cl{section} L{section} 0 30p"]
-        node = f"L{section}"
-    codes = []
-    for pin in PINS:
-        codes += [f"v{pin.lower()} S{pin} 0 0", f"r{pin.lower()} S{pin} {pin} 1k"]
     return "\n".join([
         "cooltrimbuffer trim fixture",
         f'.include "{header}"',
@@ -54,19 +69,21 @@ def fixture(header, netlist, top=None, shift=False):
         "ibias VDD IBIAS 1u",
         "",
         "* input and feedback",
-        f"vinput IN 0 {P_INPUT}",
+        f"vinput SET 0 {P_INPUT}",
+        f"binput IN 0 v = {grid_input()}",
         feed,
         "vloop INN OUT 0",
         "",
         "xbuf VDD VSS IBIAS INP INN OUT " + " ".join(PINS) + " ctb_buffer",
         "",
-        "* ladder load",
-        *ladder,
+        "* probes into the folding nodes, zero in the trim",
+        "iprobel 0 xbuf.FPL 0",
+        "iprober 0 xbuf.FPR 0",
         "",
-        "* code pins",
-        *codes,
+        "* column load and code pins",
+        f'.include "{COLUMN}"',
         "",
-        ".save v(out)",
+        ".save v(out) v(in) " + " ".join(f"v(xbuf.{net})" for net in LABELLED),
         ".end",
     ]) + "\n"
 
@@ -85,7 +102,6 @@ class Fixture:
     def supply(self, vdd):
         self.session.command(f"alter vsupply dc={vdd:.6g}")
         self.vdd = vdd
-        self.set_codes(*self.codes)
 
     def temperature(self, temp):
         self.session.command(f"option temp={temp:.6g}")
@@ -97,29 +113,44 @@ class Fixture:
             raise SpiceError(f"'{text}' ran at {ran:g} C instead of {self.temp:g} C")
 
     def set_codes(self, code_p, code_n):
-        levels = bits(code_p) + bits(code_n)
-        for pin, level in zip(PINS, levels):
-            self.session.command(f"alter v{pin.lower()} dc={level * self.vdd:.6g}")
+        for code in (code_p, code_n):
+            bits(code)
+        self.session.command(f"alter vcodep dc={code_p}")
+        self.session.command(f"alter vcoden dc={code_n}")
         self.codes = (code_p, code_n)
 
     def shift(self, volts):
         self.session.command(f"alter vshift dc={volts:.9g}")
 
     def error_mv(self, vin):
-        """V(OUT) less the input source's value, in mV."""
+        """V(OUT) less the input, in mV."""
         self.session.command(f"alter vinput dc={vin:.9g}")
         self.analysis("op")
-        return (self.session.value("v(out)") - vin) * 1e3
+        return (self.session.value("v(out)") - self.session.value("v(in)")) * 1e3
+
+    def grid(self):
+        """Inputs of the sweep from 0.2 V to VDD-0.2 V."""
+        low = SWEEP_MARGIN + COARSE_STEP * np.arange(LOW_STEPS)
+        fine = FINE_FROM + FINE_STEP * np.arange(FINE_STEPS)
+        high = np.linspace(FINE_TO, self.vdd - SWEEP_MARGIN, HIGH_STEPS + 1)
+        return np.concatenate([low, fine, high])
 
     def sweep(self):
         """Input and output over the sweep from 0.2 V to VDD-0.2 V, in V."""
-        first, last = SWEEP_MARGIN, self.vdd - SWEEP_MARGIN
-        count = int(round((last - first) / SWEEP_STEP)) + 1
-        self.analysis(f"dc vinput {first:.6g} {last:.6g} {SWEEP_STEP:.6g}")
-        inputs = self.session.vector("v-sweep")
+        expected = self.grid()
+        last = GRID_BASE + expected.size - 1
+        self.analysis(f"dc vinput {GRID_BASE} {last} 1")
+        inputs = self.session.vector("v(in)")
         outputs = self.session.vector("v(out)")
-        if inputs.size != count or outputs.size != count:
-            raise SpiceError(f"the input sweep gave {outputs.size} points of {count}")
+        if inputs.size != expected.size or outputs.size != expected.size:
+            raise SpiceError(f"the input sweep gave {outputs.size} points of {expected.size}")
+        if np.max(np.abs(inputs - expected)) > 1e-6:
+            raise SpiceError("the input sweep left its grid")
+        switch = self.session.vector("v(xbuf.vsw)")
+        low, high = FINE_FROM + CROSSOVER_MARGIN, FINE_TO - CROSSOVER_MARGIN
+        if np.min(switch) < low or np.max(switch) > high:
+            raise SpiceError(f"VSW reads {np.min(switch):.3f} to {np.max(switch):.3f} V, outside"
+                             f" {low:g} to {high:g} V, where the sweep's 10 mV steps cover the crossover")
         return inputs, outputs
 
 
@@ -152,6 +183,8 @@ class Outcome:
     gain_error_pct: float
     out_of_range: tuple
     seconds: float
+    inputs: np.ndarray
+    outputs: np.ndarray
 
 
 def trim(part):
@@ -198,7 +231,7 @@ def run(header, netlist, vdd, temp, log=None, top=None):
     recheck(part, p)
     ends = tuple(name for name, result in (("p", p), ("n", n)) if result.out_of_range)
     return Outcome(p.code, n.code, residual_mv(inputs, outputs), gain_error_pct(inputs, outputs),
-                   ends, time.monotonic() - started)
+                   ends, time.monotonic() - started, inputs, outputs)
 
 
 @contextlib.contextmanager
@@ -257,6 +290,10 @@ def main():
             outcome = run(header, netlist, vdd, temp, log=folder / "ngspice.log")
     except (SpiceError, ReadingError, MismatchMoved) as problem:
         raise SystemExit(f"trim: {problem}") from None
+
+    # the datasheet's residual plot reads this
+    np.savetxt(folder / "sweep.csv", np.column_stack([outcome.inputs, outcome.outputs]),
+               fmt="%.9f", delimiter=",", header="input_v,output_v", comments="")
 
     for name in outcome.out_of_range:
         print(f"trim: the {name} code stopped at the end of its range", file=sys.stderr)

@@ -33,51 +33,80 @@ that pair.
 
 ## Results
 
-Figures from the sign-off run `signoff run signoff/cooltrimbuffer.toml` of 25 December 2026
-(corners tt, ss_cold and ff_hot, 50 fixed mismatch seeds where the row asks for them). The
-input stage and the CMRR stage are simulated from the C-only extraction of their drawn
-layout, and the bias generator, the trim DACs and the output stage from their schematics
-with estimated wire loads. In the table, "extracted" marks a figure taken with that netlist.
-signoff itself prints these rows as met on the schematic, because three blocks are not drawn.
+The tables below are pasted from `doc/results.md`, which `make datasheet` writes from
+the last sign-off runs of both configurations, so they always agree with the datasheet
+(`doc/datasheet.md`). Each row gives its limit, the worst value of the run and where it
+was found, and whether it comes from the extracted core, the drawn layout or the Python
+model. signoff itself prints the buffer's rows as met on the schematic, because three
+blocks are not drawn.
 
-| Row | Limit | Worst figure | Where | Source |
-|---|---|---|---|---|
-| function_typical | within 0.9 mV | 0.307 mV | tt | extracted |
-| function_corners | within 2.5 mV | 0.307 mV | tt | extracted |
-| pretrim_offset_p | within 12 mV | 6.29 mV | ff_hot, sample 13 | extracted |
-| pretrim_offset_n | within 12 mV | -6.89 mV | ff_hot, sample 35 | extracted |
-| residual_27c | 98 % within 0.9 mV | 100 % (largest residual 0.44 mV) | ff_hot, 4.5 V, sample 50 | extracted |
-| residual_temperature | 98 % within 2.5 mV | 100 % (largest residual 1.13 mV) | ff_hot, 85 C, sample 31 | extracted |
-| gain_error | within 0.1 % | -0.0109 % | tt, 4.5 V, sample 46 | extracted |
-| settling | 5 us or less | 4.07 us | ss_cold, 10 pF | extracted |
-| phase_margin | 50 degrees or more | 61.8 degrees | ff_hot, ladder | extracted |
-| quiescent | 24 uA or less | 23.3 uA | tt | extracted |
-| model_agreement | 0.2 mV or less | not built | | model |
-| noise (stretch) | 120 uVrms or less | 116.5 uVrms | ff_hot | extracted |
-| cmrr (stretch) | 70 dB or more | 85.1 dB | tt, sample 16 | extracted |
+<!-- results: pasted from doc/results.md by python3 -m ctb.plots, do not edit -->
 
-The project adds its own rows on the trim DACs, measured at every code at both trim
-points, in the same run:
+### Buffer
 
-| Row | Limit | Worst figure | Where | Source |
-|---|---|---|---|---|
-| dac_step_typical | 0.43 to 0.53 mV | 0.481 to 0.485 mV | tt | extracted |
-| dac_step_corners | 0.38 to 0.60 mV | 0.415 to 0.570 mV | ss_cold, ff_hot | extracted |
-| dac_range_typical | 14.4 mV or more | 14.91 mV | tt | extracted |
-| dac_range_corners | 12.5 mV or more | 12.86 mV | ss_cold | extracted |
-| dac_monotonic | smallest step 0.5 of the mean or more | 0.978 | ff_hot | extracted |
+Every row below comes from `signoff run signoff/cooltrimbuffer.toml`, which finished on 25
+December 2026 at 10:54 UTC with the verdict OPEN. Besides these rows, its faults check
+passed. In that run the input stage and the CMRR stage are simulated from the C-only
+extraction of their drawn layout, and the bias generator, the trim DACs and the output
+stage from their schematics with estimated wire loads. "extracted" marks a figure taken
+with that netlist, and "model" one of the Python model.
 
-The drawn core has its own configuration, `signoff/ctb_core.toml`. Its run of the same day
-(`signoff run signoff/ctb_core.toml`) ended in SIGNOFF PASS: no DRC error in the KLayout deck
-or in Magic's rules, LVS matched for both cells, and the planted layout fault was caught.
+| Row | Figure | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|---|
+| function_typical | Staircase error at typical, codes zero | within 0.9 mV | 0.3071 mV | tt | extracted | met |
+| function_corners | Staircase error at every corner, codes zero | within 2.5 mV | 0.3071 mV | tt | extracted | met |
+| pretrim_offset_p | Offset of the p pair before trim, at 0.5 V | within 12 mV | 6.295 mV | ff_hot, sample 13 | extracted | met |
+| pretrim_offset_n | Offset of the n pair before trim, at VDD-0.5 V | within 12 mV | -6.889 mV | ff_hot, sample 35 | extracted | met |
+| residual_27c | Offset after trim at 27 C, 4.5 V and 5.5 V | 98 % of samples within 0.9 mV | 100 % (largest residual 0.439 mV) | ff_hot, 27 C, 4.5 V, sample 50 | extracted | met |
+| residual_temperature | Offset after trim at -20 C and 85 C with the 27 C codes | 98 % of samples within 2.5 mV | 100 % (largest residual 1.134 mV) | ff_hot, 85 C, sample 31 | extracted | met |
+| gain_error | Gain error after trim, offset removed | within 0.1 % | -0.01092 % | tt, 27 C, 4.5 V, sample 46 | extracted | met |
+| settling | Settling to 0.2 % after 1 V steps | 5 us or less | 4.066 us | ss_cold, 10 pF | extracted | met |
+| phase_margin | Phase margin across the input range | 50 degrees or more | 61.82 degrees | ff_hot, ladder | extracted | met |
+| quiescent | Supply current, trim DACs included | 24 uA or less | 23.27 uA | tt | extracted | met |
+| model_agreement | Model residual against the transistors | 0.2 mV or less | not measured |  | model | open: the Python model and its command bench are not built yet |
+| noise | Output noise, 100 Hz to 1 MHz | 120 uVrms or less | 116.5 uVrms | ff_hot | extracted | met (stretch) |
+| cmrr | DC CMRR in each pair's own range | 70 dB or more | 85.08 dB | tt, sample 16 | extracted | met (stretch) |
+| dac_step_typical | Trim step at typical | 0.43 to 0.53 mV | 0.485 mV | tt | extracted | met |
+| dac_step_corners | Trim step at every corner | 0.38 to 0.6 mV | 0.5696 mV | ff_hot | extracted | met |
+| dac_range_typical | Trim range at typical | 14.4 mV or more | 14.91 mV | tt | extracted | met |
+| dac_range_corners | Trim range at every corner | 12.5 mV or more | 12.86 mV | ss_cold | extracted | met |
+| dac_monotonic | Smallest trim step over the mean step | 0.5 or more | 0.9775 | ff_hot | extracted | met |
 
-| Row | Limit | Worst figure | Where | Source |
-|---|---|---|---|---|
-| core_pretrim_offset | within 12 mV | -6.62 mV | tt, sample 35 | extracted |
-| layout_centroid | 0.01 um or less | 0 um, every matched group in x and y | | drawn layout |
-| layout_matched_nets | 1 or less (of the larger of 2 % and 0.5 fF) | 0.50 (FNL/FNR, 56.3 and 56.9 fF) | | extracted |
-| ctb_input_stage.area_um2 | budget 100 x 100 um | 9,310 um2 (96.2 x 96.8 um) | | drawn layout |
-| ctb_cmrr_stage.area_um2 | budget 40 x 50 um | 1,259 um2 (31.6 x 39.8 um) | | drawn layout |
+### Drawn core
+
+Every row below comes from `signoff run signoff/ctb_core.toml`, which finished on 25
+December 2026 at 10:55 UTC with the verdict PASS. Besides these rows, its drc, lvs, pex
+and faults checks passed. It checks the drawn cells for DRC, LVS and extraction, and
+simulates the extracted core with the other blocks as schematics.
+
+| Row | Figure | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|---|
+| core_pretrim_offset | Offset before trim of the drawn core alone | within 12 mV | -6.623 mV | tt, sample 35 | extracted | met |
+| layout_centroid | Centroid distance of every matched group | 0.01 um or less | 0 um | all 7 groups, x and y | drawn layout | met |
+| layout_matched_nets | Wiring mismatch of matched nets, of its allowance | 1 or less | 0.5024 | FNL/FNR, 56.3 and 56.9 fF | extracted | met |
+| ctb_input_stage.area_um2 | Drawn area | budget 100 x 100 um | 9,310 um2 (96.2 x 96.8 um) |  | drawn layout | met |
+| ctb_cmrr_stage.area_um2 | Drawn area | budget 40 x 50 um | 1,259 um2 (31.6 x 39.8 um) |  | drawn layout | met |
+
+### Area
+
+Only the input stage and the CMRR stage are drawn. The other blocks are estimated from the
+schematics of the buffer run. Their gate area, and the body area of the resistors, is
+multiplied by 5.43, the ratio of drawn area to gate area of the drawn core (dummies
+included). The MIM capacitors count at their plate area. Wiring between the blocks is not
+included.
+
+| Part | Basis | Area (um2) |
+|---|---|---|
+| ctb_input_stage | drawn layout | 9,310 |
+| ctb_cmrr_stage | drawn layout | 1,259 |
+| ctb_bias | 127 um2 of gate, times 5.43 | 690 |
+| ctb_output_stage | 124 um2 of gate and resistor, times 5.43 | 672 |
+| ctb_output_stage xcc1 | MIM plate 44 x 44 um, 3.87 pF at 2 fF/um2 | 1,936 |
+| ctb_output_stage xcc2 | MIM plate 20 x 20 um, 0.80 pF at 2 fF/um2 | 400 |
+| ctb_trim_dac, 2 instances | 2 x 2,666 um2 of gate, times 5.43 | 28,933 |
+| whole macro | estimate | 43,200 (about 208 um square) |
+
+<!-- end of results -->
 
 The crossings of the specification's ranges (skewed processes, each extreme process at the
 other end of the supply, passives against transistors) are run outside CI by `make
@@ -97,6 +126,7 @@ make layout   # GDS of the drawn core under build/layout
 make crossings  # the crossings of the specification's ranges, outside CI
 make gmid     # gm/ID, ID/W, gm/gds and ft tables of both devices under build/gmid
 make sim BENCH=stability CORNER=ff_hot   # one bench at one corner while designing
+make datasheet  # plots and results table of doc/datasheet.md from the last sign-off runs
 ```
 
 `signoff` is a tool that the project needs on the path. Its last line is the verdict,
@@ -167,8 +197,8 @@ two pictures below from the same GDS.
 | `cells/ctb_trim_dac.py` | writes `ctb_trim_dac.spice`, whose unit mirrors are too regular to keep by hand |
 | `benches/` | plain ngspice testbenches, one for each figure group, and `column.inc`, the column load and code-pin drivers that they include |
 | `layout/` | the gdstk script of the core, the centroid and matched-net measurement, the layout plots |
-| `ctb/` | gm/ID sweeps, the trim search and its link to libngspice |
+| `ctb/` | gm/ID sweeps, the trim search and its link to libngspice, the datasheet's plots and results table |
 | `tests/` | pytest of the search and the measurements, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations of the buffer and the drawn core, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing runs, kept out of CI |
-| `doc/` | the design review, the design notes, the crossing results and the layout plots |
+| `doc/` | the datasheet with its results table and plots, the design review, the design notes and the crossing results |
