@@ -2,7 +2,7 @@ CONFIG := signoff/cooltrimbuffer.toml
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all gmid layout generated check crossings demo sim test clean datasheet
+.PHONY: all gmid layout generated check crossings demo sim test clean datasheet ramp
 
 all: gmid
 
@@ -47,6 +47,12 @@ crossings: layout
 # plots and results table of the datasheet, from the last sign-off runs of both configurations
 datasheet:
 	python3 -m ctb.plots
+
+# 1024-level ramp on the model, for parts drawn from the last sign-off run's model samples;
+# outside CI, and its result (a failure too) is written to doc/ramp.rst
+ramp:
+	python3 -m ctb.ramp
+	python3 -m ctb.plots ramp doc/ramp_levels.csv
 
 demo:
 	signoff sim $(CONFIG) function --corner tt --samples 0

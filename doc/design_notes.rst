@@ -205,3 +205,98 @@ X1, M1, N, FPL and FPR halved the search time and gave the same codes and residu
 to 3 nV, but a nodeset on the output stage's node P made one operating point fail, and
 options such as ``noopiter``, ``itl1``, ``gminsteps`` and ``rshunt`` saved nothing. No
 nodeset is used yet, and the CI time stands in the pending list.
+
+We then tried to read the search's errors from one DC sweep of the code, so that each
+code would start from the last one's solution instead of from scratch. Every code
+point fell back to gmin stepping, because the code pins jump between the rails, and
+the sweep of all 63 codes took 90 s against 7 s for the search's six or seven cold
+operating points (scratch fixture on the extracted core, tt, sample 3). Code pins that
+ramp smoothly between neighbouring codes in 0.1 steps were slower still (134 s).
+``itl2``, ``gminfactor`` and ``abstol`` changed nothing, and source stepping alone
+never converged. What helped a little: the input sweep now takes 10 mV steps only from
+1.6 V to 2.9 V, where the crossover lies at every corner and temperature (VSW reads
+2.08 V to 2.42 V), and about 50 mV elsewhere, 207 points instead of 461. The trim
+checks that VSW stays at least 0.3 V inside that window. The codes and residuals of
+four sign-off samples came out the same to 0.1 uV.
+
+Gain margin with 10 pF
+----------------------
+
+The stability bench reads the phase margin at the first unity crossing, and with 10 pF
+that margin is large (66 degrees at ff_hot). The loop gain then falls only slowly past
+unity and its phase drops through -180 degrees near 3 MHz, so the gain margin with
+10 pF is only 5.4 dB at ff_hot, 6.0 dB at tt and 7.4 dB at ss_cold near the crossover,
+against 14 to 17 dB with the ladder. A closed-loop AC run from INP shows the same thing
+as 2.8 dB of peaking at 2.5 MHz at ff_hot and 1.6 dB at tt (scratch fixture on the
+extracted core, nominal, INP at VSW). Above 10 MHz the closed loop stays below -23 dB,
+so the second unity crossing that the datasheet's loop-gain plot shows near 350 MHz
+comes from the series-source loop break, not from a pole pair near the axis. Cc2 was
+lowered from 1.15 pF to 0.8 pF for the ladder's phase margin, and a scan of Cc2 (0.8,
+1.0 and 1.2 pF) against Rz (5, 8 and 12 kOhm) shows the trade plainly. The best gain
+margin with 10 pF at ff_hot, 8.7 dB at 1.2 pF and 12 kOhm, costs the ladder 6 degrees
+(53.7 degrees at ff_hot, 58.6 at ss_cold), and no pair reaches 10 dB with the ladder
+above 55 degrees (same scratch fixture). More gain margin needs more output-stage gm
+rather than another Cc2. No row covers the gain margin, the settling row still passes
+with 10 pF, and the compensation is listed for rework in the pending list.
+
+Model parameters
+----------------
+
+The model bench takes every parameter from the part that it trims, through OUT, M1,
+VSW and a 20 nA probe into FPL. Four first attempts disagreed with the transistors,
+each on seed 1, seed 3 or the nominal part at tt on the extracted core.
+
+* A DAC's split measured at +31 served a p code of -7 badly (0.10 mV on seed 3),
+  because each sign has its own steering pair, and a steering pair's split is steeper
+  the less current it carries (code 8 and code 31 differ by up to 1.8 %). The bench now
+  measures each DAC's split at the tester's own code and sign, and at +31 only for code 0.
+  Seed 3 then agreed to 0.008 mV.
+* Scaling the mirror current linearly between the two trim points put the tail split up
+  to 1.7 % off, because the tail current itself drifts with the common mode. Each pair's
+  alone level is now a straight line fitted in its own range (VSW-0.9 V to VSW-0.5 V and
+  VSW+0.55 V to VSW+0.95 V) and carried into the crossover.
+* The error that a one-sided probe leaves moves the pairs' common source and so the tail
+  split, which made the mirror's conductance jump from 14 to 25 uS at the crossover. The
+  mirror's own slope along the sweep is now taken back out.
+* The pairs see V + e/2, not V, so G and the split are placed at that level. It matters
+  most for large opposite offsets (about 0.27 mV by estimate for +-10 mV).
+
+The tail split read from the mirror agreed with device currents to 0.16 % on the nominal
+schematic and 0.19 % on seed 1 (scratch deck, the only place where device names were
+used). On the 50 samples at tt the model then agreed with the transistors to 0.013 mV at
+worst (``signoff sim signoff/cooltrimbuffer.toml model --corner tt``).
+
+The same run shows how well the DACs' steering pairs follow the tail split at the
+tester's codes: 2.1 % to 7.1 %, the larger figures at small codes, and up to 0.16 mV
+(sample 31, codes 13 and 8) against the 0.15 mV that the offset budget gives this term.
+The residual rows still pass. Only at full scale does the split stay within 2 %, which
+is what the dac_tracking row checks on a part without mismatch.
+
+The model's settling comes out 0.6 to 1.1 us shorter than the transistors', because the
+transistor step has a slow tail of about 1 us that a two-pole loop cannot show. The
+comparison is printed by the model bench and gates nothing.
+
+ngspice in the model bench
+--------------------------
+
+A transient's operating point takes a source's DC value, not its waveform at time zero,
+so the step's start level is set as the DC value before ``tran``. ``setplot noise1``
+failed inside the bench's libngspice session, so the bench reads the integral from the
+current plot and the density from the plot listed just before it. Every DC sweep starts
+with about three points of gmin stepping (3.7 s), and so does every outer step of a
+nested sweep, so the bench is planned by the number of sweeps it starts, and the DACs
+are not measured again at -20 C and 85 C. Their currents there follow the tail current
+read from the mirror, which agreed with a full-scale step at each temperature within
+0.5 % on seeds 1 and 3.
+
+Datasheet plots
+---------------
+
+A ``let`` vector made in the operating point's plot cannot be read inside the plot that
+``ac`` creates, so an ``if`` on it never fired in the stability deck. The deck keeps that
+choice in a ``set`` variable now (checked with ``signoff sim ... stability --corner tt
+--samples 0``). signoff renames the port labels in its copy of each drawn cell, and gdstk
+stamps a write time into every GDS, so the layout pictures are drawn from
+``build/layout`` only after each drawn layer matches the run's copy in polygon count and
+area. The settle deck also moves its input between steps (for example 0.2 V to 1.78 V),
+and those moves are not measured, so the plot keeps only the 1 V edges.

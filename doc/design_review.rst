@@ -183,16 +183,23 @@ the plan for the drawn core, the model and the datasheet.
      - Model parameters taken from a deck of one block alone come from another part,
        because the kit draws mismatch per device in the order of the deck.
      - serious
-     - The model bench will load exactly the trim fixture's deck for each sample and
-       read every parameter through pins and labelled nets.
-     - not built yet, listed as pending (model_agreement, model)
+     - The model bench loads exactly the trim fixture's deck for each sample, trims it,
+       and reads every parameter through OUT, M1, VSW and a probe current into FPL, at
+       27 C, -20 C and 85 C in place.
+     - model_agreement on 50 samples at tt; pytest: the model's pre-trim offsets equal
+       the fixture's operating points within 0.02 mV, a 1.000 mV series source reads
+       back in the threshold parts and offsets, missing or garbled parameters stop it
    * - L2
      - The model's equation missed the DAC error at the chosen code, the DAC steering
        split and each pair's common-mode slope, and the slew rate from I_T/Cc1 is 20 %
        optimistic.
      - serious
-     - Those terms and a measured slew rate go into the model.
-     - not built yet, listed as pending (model)
+     - The model uses each DAC's measured current at the chosen code, its own split
+       measured at that code, a common-mode slope per pair, and the slew rate of a
+       transistor transient.
+     - model_agreement; the model bench's printed comparisons (gain error, residual at
+       -20 C and 85 C, settling, noise); dac_tracking and its planted fault (steering
+       pair at twice the width)
    * - L3
      - A dummy tied to a rail inside a well on another net forward-biases that well,
        and LVS drops shorted dummies without a word.
@@ -216,7 +223,10 @@ the plan for the drawn core, the model and the datasheet.
      - serious
      - CMRR from the mismatch samples, no comparison curve without a transistor
        circuit, the macro's area as an estimate with its basis.
-     - not built yet, listed as pending (datasheet)
+     - ``doc/datasheet.md``: CMRR quoted from the 20 mismatch samples of the cmrr row,
+       no comparison curve, the core's area from the ``ctb_core`` run and the macro's
+       as an estimate with its basis, every figure with its run and source (tables
+       written by ``ctb/plots.py``, tested in ``tests/test_plots.py``)
    * - L6
      - The extracted core, the model bench and the core configuration push CI
        towards 30 minutes.

@@ -72,7 +72,26 @@ with that netlist, and "model" one of the Python model.
 | dac_range_corners | Trim range at every corner | 12.5 mV or more | 12.86 mV | ss_cold | extracted | met |
 | dac_monotonic | Smallest trim step over the mean step | 0.5 or more | 0.9775 | ff_hot | extracted | met |
 
-### Drawn core
+### Model
+
+`ctb/model.py` predicts one trimmed part's error from its parameters:
+
+    e(V) = [ alpha_p I_p + alpha_n I_n + g_p v_p + g_n v_n - a_p D_p(c_p) - a_n D_n(c_n) ]
+           / (g_p + g_n) + k_p + k_n + e_0
+
+with I the current part and v the threshold part of each pair's offset, alpha the tail
+split, g the pairs' transconductances, D each DAC's current at its code, a each DAC's own
+split and k each pair's common-mode slope. The model bench (`python3 -m ctb.modelbench`)
+loads exactly the trim fixture's deck for each mismatch sample, trims it as the tester
+does, and reads every parameter from that part through OUT, M1, VSW and a small probe
+current into FPL, at 27 C, -20 C and 85 C. It prints the largest difference between the
+model's residual and the transistors' at 27 C (model_agreement), the parameters, and the
+differences in gain error, residual at -20 C and 85 C, settling and noise. It writes each
+sample's parameters to `parameters.json` in its run folder, and `make ramp` draws 500 new
+parts from their spread and runs the system team's 1024-level ramp on them
+(`doc/ramp.rst`).
+
+## Drawn core
 
 Every row below comes from `signoff run signoff/ctb_core.toml`, which finished on 25
 December 2026 at 10:55 UTC with the verdict PASS. Besides these rows, its drc, lvs, pex
@@ -127,6 +146,7 @@ make crossings  # the crossings of the specification's ranges, outside CI
 make gmid     # gm/ID, ID/W, gm/gds and ft tables of both devices under build/gmid
 make sim BENCH=stability CORNER=ff_hot   # one bench at one corner while designing
 make datasheet  # plots and results table of doc/datasheet.md from the last sign-off runs
+make ramp     # the 1024-level ramp on the model, recorded in doc/ramp.rst
 ```
 
 `signoff` is a tool that the project needs on the path. Its last line is the verdict,
@@ -161,7 +181,8 @@ n pair at 4.5 V, both at 5.0 V and 27 C. Each search halves the code range on th
 of the measured error and ends by comparing both neighbouring codes, because the sign
 alone can end a full step away. The trim bench (`python3 -m ctb.trim`) runs that
 search in one ngspice process for each mismatch sample and then sweeps the input from
-0.2 V to VDD-0.2 V in 10 mV steps at the row's supply and temperature. It measures the
+0.2 V to VDD-0.2 V at the row's supply and temperature, in 10 mV steps from 1.6 V to
+2.9 V, where the pairs hand over at every corner, and about 50 mV elsewhere. It measures the
 p trim point again at the end and fails if the sample has moved.
 
 The same sweep gives the gain error after trim, the endpoint gain less one.
@@ -197,7 +218,7 @@ two pictures below from the same GDS.
 | `cells/ctb_trim_dac.py` | writes `ctb_trim_dac.spice`, whose unit mirrors are too regular to keep by hand |
 | `benches/` | plain ngspice testbenches, one for each figure group, and `column.inc`, the column load and code-pin drivers that they include |
 | `layout/` | the gdstk script of the core, the centroid and matched-net measurement, the layout plots |
-| `ctb/` | gm/ID sweeps, the trim search and its link to libngspice, the datasheet's plots and results table |
+| `ctb/` | gm/ID sweeps, the trim search and its link to libngspice, the model, its bench and the ramp, the datasheet's plots and results table |
 | `tests/` | pytest of the search and the measurements, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations of the buffer and the drawn core, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing runs, kept out of CI |
