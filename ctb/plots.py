@@ -69,6 +69,7 @@ SHORT_NAMES = {
     "phase_margin": "Phase margin across the input range",
     "quiescent": "Supply current, trim DACs included",
     "model_agreement": "Model residual against the transistors",
+    "dac_tracking": "Trim DAC split against the tail split, full scale",
     "noise": "Output noise, 100 Hz to 1 MHz",
     "cmrr": "DC CMRR in each pair's own range",
     "dac_step_typical": "Trim step at typical",

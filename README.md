@@ -45,7 +45,7 @@ blocks are not drawn.
 ### Buffer
 
 Every row below comes from `signoff run signoff/cooltrimbuffer.toml`, which finished on 25
-December 2026 at 10:54 UTC with the verdict OPEN. Besides these rows, its faults check
+December 2026 at 14:22 UTC with the verdict PASS. Besides these rows, its faults check
 passed. In that run the input stage and the CMRR stage are simulated from the C-only
 extraction of their drawn layout, and the bias generator, the trim DACs and the output
 stage from their schematics with estimated wire loads. "extracted" marks a figure taken
@@ -63,7 +63,7 @@ with that netlist, and "model" one of the Python model.
 | settling | Settling to 0.2 % after 1 V steps | 5 us or less | 4.066 us | ss_cold, 10 pF | extracted | met |
 | phase_margin | Phase margin across the input range | 50 degrees or more | 61.82 degrees | ff_hot, ladder | extracted | met |
 | quiescent | Supply current, trim DACs included | 24 uA or less | 23.27 uA | tt | extracted | met |
-| model_agreement | Model residual against the transistors | 0.2 mV or less | not measured |  | model | open: the Python model and its command bench are not built yet |
+| model_agreement | Model residual against the transistors | 0.2 mV or less | 0.0127 mV | tt, sample 40 | model | met |
 | noise | Output noise, 100 Hz to 1 MHz | 120 uVrms or less | 116.5 uVrms | ff_hot | extracted | met (stretch) |
 | cmrr | DC CMRR in each pair's own range | 70 dB or more | 85.08 dB | tt, sample 16 | extracted | met (stretch) |
 | dac_step_typical | Trim step at typical | 0.43 to 0.53 mV | 0.485 mV | tt | extracted | met |
@@ -71,30 +71,12 @@ with that netlist, and "model" one of the Python model.
 | dac_range_typical | Trim range at typical | 14.4 mV or more | 14.91 mV | tt | extracted | met |
 | dac_range_corners | Trim range at every corner | 12.5 mV or more | 12.86 mV | ss_cold | extracted | met |
 | dac_monotonic | Smallest trim step over the mean step | 0.5 or more | 0.9775 | ff_hot | extracted | met |
+| dac_tracking | Trim DAC split against the tail split, full scale | 2 % or less | 1.248 % | ss_cold | model | met |
 
-### Model
-
-`ctb/model.py` predicts one trimmed part's error from its parameters:
-
-    e(V) = [ alpha_p I_p + alpha_n I_n + g_p v_p + g_n v_n - a_p D_p(c_p) - a_n D_n(c_n) ]
-           / (g_p + g_n) + k_p + k_n + e_0
-
-with I the current part and v the threshold part of each pair's offset, alpha the tail
-split, g the pairs' transconductances, D each DAC's current at its code, a each DAC's own
-split and k each pair's common-mode slope. The model bench (`python3 -m ctb.modelbench`)
-loads exactly the trim fixture's deck for each mismatch sample, trims it as the tester
-does, and reads every parameter from that part through OUT, M1, VSW and a small probe
-current into FPL, at 27 C, -20 C and 85 C. It prints the largest difference between the
-model's residual and the transistors' at 27 C (model_agreement), the parameters, and the
-differences in gain error, residual at -20 C and 85 C, settling and noise. It writes each
-sample's parameters to `parameters.json` in its run folder, and `make ramp` draws 500 new
-parts from their spread and runs the system team's 1024-level ramp on them
-(`doc/ramp.rst`).
-
-## Drawn core
+### Drawn core
 
 Every row below comes from `signoff run signoff/ctb_core.toml`, which finished on 25
-December 2026 at 10:55 UTC with the verdict PASS. Besides these rows, its drc, lvs, pex
+December 2026 at 14:22 UTC with the verdict PASS. Besides these rows, its drc, lvs, pex
 and faults checks passed. It checks the drawn cells for DRC, LVS and extraction, and
 simulates the extracted core with the other blocks as schematics.
 
@@ -187,13 +169,33 @@ p trim point again at the end and fails if the sample has moved.
 
 The same sweep gives the gain error after trim, the endpoint gain less one.
 
-In the sign-off run above, one sample took 25.7 s on average and 40.4 s at most, with
-eight samples running at once on eight cores, and the whole run took 43 minutes. Each
-operating point of the search starts cold and needs about a thousand Newton iterations
-of gmin stepping with the unit-finger core, three times the cost of the first cut.
-`.ci/run` took 44 minutes (2,666 s) from a fresh clone with an empty HOME on 8 cores
-(pytest, the generated files, both sign-off configurations and the three planted faults).
-That is over the specification's aim of 30 minutes, and it stands in the pending list.
+In the sign-off run above, a trim sample took 23.0 s on average and 39.8 s at most, with
+eight samples running at once on eight cores, and a model bench sample 73.5 s on average.
+Each operating point of the search starts cold and needs about a thousand Newton
+iterations of gmin stepping with the unit-finger core, three times the cost of the first
+cut. `.ci/run` took 48 minutes (2,905 s) from a fresh clone of the model's commit with an
+empty HOME on 8 cores (pytest, the generated files, both sign-off configurations, each
+ending in SIGNOFF PASS, and the four planted faults). That is over the specification's
+aim of 30 minutes, and it stands in the pending list.
+
+## Model
+
+`ctb/model.py` predicts one trimmed part's error from its parameters:
+
+    e(V) = [ alpha_p I_p + alpha_n I_n + g_p v_p + g_n v_n - a_p D_p(c_p) - a_n D_n(c_n) ]
+           / (g_p + g_n) + k_p + k_n + e_0
+
+with I the current part and v the threshold part of each pair's offset, alpha the tail
+split, g the pairs' transconductances, D each DAC's current at its code, a each DAC's own
+split and k each pair's common-mode slope. The model bench (`python3 -m ctb.modelbench`)
+loads exactly the trim fixture's deck for each mismatch sample, trims it as the tester
+does, and reads every parameter from that part through OUT, M1, VSW and a small probe
+current into FPL, at 27 C, -20 C and 85 C. It prints the largest difference between the
+model's residual and the transistors' at 27 C (model_agreement), the parameters, and the
+differences in gain error, residual at -20 C and 85 C, settling and noise. It writes each
+sample's parameters to `parameters.json` in its run folder, and `make ramp` draws 500 new
+parts from their spread and runs the system team's 1024-level ramp on them
+(`doc/ramp.rst`).
 
 ## Drawn core
 

@@ -141,7 +141,7 @@ a CMRR far above that of any real part, so it is not quoted.
 ### Buffer
 
 Every row below comes from `signoff run signoff/cooltrimbuffer.toml`, which finished on 25
-December 2026 at 10:54 UTC with the verdict OPEN. Besides these rows, its faults check
+December 2026 at 14:22 UTC with the verdict PASS. Besides these rows, its faults check
 passed. In that run the input stage and the CMRR stage are simulated from the C-only
 extraction of their drawn layout, and the bias generator, the trim DACs and the output
 stage from their schematics with estimated wire loads. "extracted" marks a figure taken
@@ -159,7 +159,7 @@ with that netlist, and "model" one of the Python model.
 | settling | Settling to 0.2 % after 1 V steps | 5 us or less | 4.066 us | ss_cold, 10 pF | extracted | met |
 | phase_margin | Phase margin across the input range | 50 degrees or more | 61.82 degrees | ff_hot, ladder | extracted | met |
 | quiescent | Supply current, trim DACs included | 24 uA or less | 23.27 uA | tt | extracted | met |
-| model_agreement | Model residual against the transistors | 0.2 mV or less | not measured |  | model | open: the Python model and its command bench are not built yet |
+| model_agreement | Model residual against the transistors | 0.2 mV or less | 0.0127 mV | tt, sample 40 | model | met |
 | noise | Output noise, 100 Hz to 1 MHz | 120 uVrms or less | 116.5 uVrms | ff_hot | extracted | met (stretch) |
 | cmrr | DC CMRR in each pair's own range | 70 dB or more | 85.08 dB | tt, sample 16 | extracted | met (stretch) |
 | dac_step_typical | Trim step at typical | 0.43 to 0.53 mV | 0.485 mV | tt | extracted | met |
@@ -167,11 +167,12 @@ with that netlist, and "model" one of the Python model.
 | dac_range_typical | Trim range at typical | 14.4 mV or more | 14.91 mV | tt | extracted | met |
 | dac_range_corners | Trim range at every corner | 12.5 mV or more | 12.86 mV | ss_cold | extracted | met |
 | dac_monotonic | Smallest trim step over the mean step | 0.5 or more | 0.9775 | ff_hot | extracted | met |
+| dac_tracking | Trim DAC split against the tail split, full scale | 2 % or less | 1.248 % | ss_cold | model | met |
 
 ### Drawn core
 
 Every row below comes from `signoff run signoff/ctb_core.toml`, which finished on 25
-December 2026 at 10:55 UTC with the verdict PASS. Besides these rows, its drc, lvs, pex
+December 2026 at 14:22 UTC with the verdict PASS. Besides these rows, its drc, lvs, pex
 and faults checks passed. It checks the drawn cells for DRC, LVS and extraction, and
 simulates the extracted core with the other blocks as schematics.
 
@@ -229,13 +230,21 @@ currents must follow the crossover as well.
 Loop gain and phase at the crossover input (INP at VSW) at typical, with each load. The
 loop is broken at INN by a series source, and the phase margin is read at the first
 unity crossing. The phase margin row in the results covers every input level and corner.
+Note that with 10 pF the gain falls only slowly past unity while the phase drops through
+-180 degrees near 3 MHz, so the gain margin is small (6.0 dB at tt and 5.4 dB at ff_hot
+near the crossover, and 1.6 dB and 2.8 dB of closed-loop peaking, from scratch AC runs on
+the extracted core). No row of the specification covers it, and it is listed for rework.
+The late rise of the ladder's curve near 1 GHz comes from the series-source loop break,
+because the closed loop stays below -23 dB above 10 MHz.
 
 The system team's 1024-level ramp from 0.2 V to VDD-0.2 V runs on the Python model,
-because a transistor run of that length does not fit in CI. `make ramp` runs it on the
-model's samples with their 27 C codes at 27 C, -20 C and 85 C, keeps the worst error at
-each level, and draws the plot below. `doc/ramp.rst` describes the run and how the
-model's parameters come from the sign-off runs, and the model_agreement row compares
-the model with the transistors.
+because a transistor run of that length does not fit in CI. `make ramp` draws 500 parts
+from the spread of the model's parameters over the 50 samples of the sign-off run, trims
+each with the tester's search on the model, keeps the 27 C codes at -20 C and 85 C, and
+records the worst error at each level. In its run of 25 December 2026 (`doc/ramp.rst`)
+the worst error was 0.57 mV at 27 C, 0.94 mV at -20 C and 1.16 mV at 85 C, with no part
+beyond 0.9 mV or 2.5 mV. These figures are from the model, which the model_agreement row
+holds to the transistors within 0.013 mV on the 50 samples at tt.
 
 ![Ramp](ramp.png)
 

@@ -5,7 +5,7 @@ Written by ctb/plots.py (`python3 -m ctb.plots`) from the sign-off runs named be
 ## Buffer
 
 Every row below comes from `signoff run signoff/cooltrimbuffer.toml`, which finished on 25
-December 2026 at 10:54 UTC with the verdict OPEN. Besides these rows, its faults check
+December 2026 at 14:22 UTC with the verdict PASS. Besides these rows, its faults check
 passed. In that run the input stage and the CMRR stage are simulated from the C-only
 extraction of their drawn layout, and the bias generator, the trim DACs and the output
 stage from their schematics with estimated wire loads. "extracted" marks a figure taken
@@ -23,7 +23,7 @@ with that netlist, and "model" one of the Python model.
 | settling | Settling to 0.2 % after 1 V steps | 5 us or less | 4.066 us | ss_cold, 10 pF | extracted | met |
 | phase_margin | Phase margin across the input range | 50 degrees or more | 61.82 degrees | ff_hot, ladder | extracted | met |
 | quiescent | Supply current, trim DACs included | 24 uA or less | 23.27 uA | tt | extracted | met |
-| model_agreement | Model residual against the transistors | 0.2 mV or less | not measured |  | model | open: the Python model and its command bench are not built yet |
+| model_agreement | Model residual against the transistors | 0.2 mV or less | 0.0127 mV | tt, sample 40 | model | met |
 | noise | Output noise, 100 Hz to 1 MHz | 120 uVrms or less | 116.5 uVrms | ff_hot | extracted | met (stretch) |
 | cmrr | DC CMRR in each pair's own range | 70 dB or more | 85.08 dB | tt, sample 16 | extracted | met (stretch) |
 | dac_step_typical | Trim step at typical | 0.43 to 0.53 mV | 0.485 mV | tt | extracted | met |
@@ -31,11 +31,12 @@ with that netlist, and "model" one of the Python model.
 | dac_range_typical | Trim range at typical | 14.4 mV or more | 14.91 mV | tt | extracted | met |
 | dac_range_corners | Trim range at every corner | 12.5 mV or more | 12.86 mV | ss_cold | extracted | met |
 | dac_monotonic | Smallest trim step over the mean step | 0.5 or more | 0.9775 | ff_hot | extracted | met |
+| dac_tracking | Trim DAC split against the tail split, full scale | 2 % or less | 1.248 % | ss_cold | model | met |
 
 ## Drawn core
 
 Every row below comes from `signoff run signoff/ctb_core.toml`, which finished on 25
-December 2026 at 10:55 UTC with the verdict PASS. Besides these rows, its drc, lvs, pex
+December 2026 at 14:22 UTC with the verdict PASS. Besides these rows, its drc, lvs, pex
 and faults checks passed. It checks the drawn cells for DRC, LVS and extraction, and
 simulates the extracted core with the other blocks as schematics.
 
