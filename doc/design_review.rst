@@ -231,5 +231,8 @@ the plan for the drawn core, the model and the datasheet.
      - The extracted core, the model bench and the core configuration push CI
        towards 30 minutes.
      - minor
-     - CI time is counted on a fresh clone and given in the README.
+     - CI time is counted on a fresh clone and given in the README. The input sweep
+       keeps 10 mV steps only over the crossover. CI still takes 48 minutes, because
+       every operating point of the trim search starts cold, and it stands in the
+       pending list with the attempts made (design notes, cost of a trim run).
      - ``.ci/run``
