@@ -2,7 +2,6 @@
 
 import ctypes
 import math
-import os
 import sys
 import time
 from dataclasses import dataclass
@@ -15,7 +14,7 @@ from ctb.model import ModelError, Part, Sweeps
 from ctb.ngspice import Session, SpiceError
 from ctb.search import ReadingError
 from ctb.trim import (CROSSOVER_MARGIN, FINE_FROM, FINE_TO, GRID_BASE, P_INPUT, TRIM_TEMP, Fixture,
-                      MismatchMoved, fixture, quiet, recheck, trim)
+                      MismatchMoved, fixture, quiet, recheck, setting, trim)
 
 PROBE_NA = 20.0
 OTHER_TEMPS = (-20.0, 85.0)
@@ -302,19 +301,12 @@ def figures(part, measurement):
     ]
 
 
-def setting(name):
-    value = os.environ.get(name, "").strip()
-    if not value:
-        raise SystemExit(f"model: {name} is not set")
-    return value
-
-
 def main():
-    header = Path(setting("SIGNOFF_HEADER")).resolve()
-    netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
-    folder = Path(setting("SIGNOFF_DIR")).resolve()
+    header = Path(setting("SIGNOFF_HEADER", "model")).resolve()
+    netlist = Path(setting("SIGNOFF_NETLIST", "model")).resolve()
+    folder = Path(setting("SIGNOFF_DIR", "model")).resolve()
     try:
-        vdd = float(setting("SIGNOFF_VDD"))
+        vdd = float(setting("SIGNOFF_VDD", "model"))
     except ValueError as problem:
         raise SystemExit(f"model: unreadable supply ({problem})") from None
     if not math.isfinite(vdd):

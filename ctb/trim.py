@@ -265,10 +265,11 @@ def figures(outcome):
     ]
 
 
-def setting(name):
+def setting(name, bench="trim"):
+    """One of signoff's settings for a command bench, or exit with the bench's name."""
     value = os.environ.get(name, "").strip()
     if not value:
-        raise SystemExit(f"trim: {name} is not set")
+        raise SystemExit(f"{bench}: {name} is not set")
     return value
 
 
