@@ -35,6 +35,7 @@ op
 let crossover = v(xbuf.vsw)
 let supply = v(vdd)
 echo "vsw_v = $&crossover"
+set crossover_v = "$&crossover"
 let steps = floor((supply - 0.4)/0.1 + 0.5) + 1
 let count = steps + 3
 let levels = vector(count)
@@ -59,38 +60,24 @@ while level < count
   set crossing_level = "$&crossing"
   ac dec 40 10u 1g
   let loop = -v(out)/v(inn)
-  let gain_db = db(loop)
-  let phase_deg = cph(loop)*180/pi
-  let logf = log10(real(frequency))
+  set loop_case = "level $input_v"
+.include benches/loop_margin.inc
 
   * loop gain at the crossover for the datasheet
   if $crossing_level
     wrdata loop_gain.txt gain_db phase_deg
   end
-  let index = vector(length(loop))
-
-  * first point below unity gain
-  let first = vecmin(index + length(loop)*(gain_db ge 0))
-  if real(loop[0]) le 0
-    echo "Error: the loop gain at $input_v V is not positive at DC"
-  else
-    if first ge length(loop)
-      echo "Error: the loop gain at $input_v V never falls to unity"
-    else
-      if first eq 0
-        echo "Error: the loop gain at $input_v V is below unity at DC"
-      else
-        let before = first - 1
-        let share = gain_db[$&before]/(gain_db[$&before] - gain_db[$&first])
-        let unity_mhz = 10^(logf[$&before] + share*(logf[$&first] - logf[$&before]))/1e6
-        let phase_margin_deg = 180 + phase_deg[$&before] + share*(phase_deg[$&first] - phase_deg[$&before])
-        echo "unity_mhz = $&unity_mhz"
-        echo "phase_margin_deg = $&phase_margin_deg"
-      end
-    end
-  end
   destroy
   let level = level + 1
 end
+
+* closed loop from INP at the crossover
+alter vin dc = $crossover_v
+alter vinject acmag = 0
+alter vin acmag = 1
+save out inp
+ac dec 40 10u 1g
+let closed = v(out)/v(inp)
+.include benches/peaking.inc
 .endc
 .end

@@ -6,8 +6,8 @@ xbias VDD VSS IBIAS VBP VCP VBN VCN VSW ctb_bias
 xinput VDD VSS INP INN VBP VCP VCN VSW X1 M1 FPL FPR ctb_input_stage
 xtrimp VDD VSS VBP VCP INP VSW FPL VSS FPR VSS TRIMP5 TRIMP4 TRIMP3 TRIMP2 TRIMP1 TRIMP0 ctb_trim_dac
 xtrimn VDD VSS VBP VCP INP VSW VSS FPL VSS FPR TRIMN5 TRIMN4 TRIMN3 TRIMN2 TRIMN1 TRIMN0 ctb_trim_dac
-xcmrr VDD VSS X1 M1 VBP VCP N ctb_cmrr_stage
-xoutput VDD VSS N X1 OUT VBP VBN ctb_output_stage
+xcmrr VDD VSS X1 M1 VBP VCP VCN N NC ctb_cmrr_stage
+xoutput VDD VSS N NC X1 OUT VBP VBN ctb_output_stage
 
 * estimated wire loads
 * These stand for the routes between blocks at the top level, which are not drawn. The

@@ -14,8 +14,10 @@ xmsw2a NT VSW PS PS sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58
 xmsw2b NT VSW PS PS sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmsw2c NT VSW PS PS sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmsw2d NT VSW PS PS sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmnt1 NT NT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ n tail mirror, gm/ID 8 at 2 uA
-xmnt2 NS NT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmnt1a NT NT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ n tail mirror, gm/ID 8 at 2 uA, two fingers a side at 1 uA each
+xmnt1b NT NT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmnt2a NS NT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmnt2b NS NT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * n tail bleed
 * About 25 nA keeps the n pair and its tail barely on when the switch is off. Without it

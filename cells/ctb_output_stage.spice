@@ -1,13 +1,15 @@
 * ctb_output_stage: floating class-AB push-pull with nested Miller compensation
-.subckt ctb_output_stage VDD VSS N X1 OUT VBP VBN
+.subckt ctb_output_stage VDD VSS N NC X1 OUT VBP VBN
 
 * output pair
 xmop OUT P VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=121 ps=121 $ about 8.4 uA at tt, close to weak inversion for gm3
 xmon OUT N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.6 ps=60.6 $ about 8.4 uA at tt, close to weak inversion for gm3
 
 * control source and sink
+* xmsn draws from NC, so the floating pair's 0.5 uA also runs through the CMRR output
+* cascode and raises its gm_c by two thirds at no supply cost.
 xmsp P VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=8 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ 0.5 uA
-xmsn N VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
+xmsn NC VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
 
 * floating pair
 * xmfn sits in its own p-well on N (deep n-well). It carries about 4.2 V drain to source, and at
@@ -28,7 +30,9 @@ xms5 VGN VGN S2 S2 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 xms6 VGN VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=8 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ 0.5 uA
 
 * compensation
-xcc1 OUT X1 sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ Cc1 3.9 pF, slew 0.5 V/us from I_T
-xrz OUT Z VSS sky130_fd_pr__res_high_po w=0.35 l=8 $ Rz 8 kOhm, zero past the crossover
-xcc2 Z N sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ Cc2 0.8 pF, phase margin 64 degrees or more with either load
+* Cc2 returns into the source of the CMRR output cascode, so N carries no Miller capacitor.
+* The nulling resistor sits with Cc1, because in series with Cc2 it only cost gain margin.
+xrz OUT Z VSS sky130_fd_pr__res_high_po w=0.35 l=5 $ Rz about 5.6 kOhm, zero near 8 MHz
+xcc1 Z X1 sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ Cc1 3.55 pF, slew 0.56 V/us from I_T
+xcc2 OUT NC sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ Cc2 0.82 pF, loop through Cc1 closes near 1.5 MHz; 1.0 pF and more oscillated after steps once extracted
 .ends ctb_output_stage

@@ -67,6 +67,8 @@ SHORT_NAMES = {
     "gain_error": "Gain error after trim, offset removed",
     "settling": "Settling to 0.2 % after 1 V steps",
     "phase_margin": "Phase margin across the input range",
+    "gain_margin": "Gain margin across the input range",
+    "peaking": "Closed-loop peaking at the crossover",
     "quiescent": "Supply current, trim DACs included",
     "model_agreement": "Model residual against the transistors",
     "dac_tracking": "Trim DAC split against the tail split, full scale",
@@ -79,7 +81,10 @@ SHORT_NAMES = {
     "dac_monotonic": "Smallest trim step over the mean step",
     "core_pretrim_offset": "Offset before trim of the drawn core alone",
     "layout_centroid": "Centroid distance of every matched group",
-    "layout_matched_nets": "Wiring mismatch of matched nets, of its allowance",
+    "layout_matched_nets": "Coupling mismatch of matched nets per neighbour, of its allowance",
+    "layout_moments": "Second moments of both sides of every matched group",
+    "layout_gate_metal": "Metal over a matched gate against its mirror image",
+    "layout_end_fingers": "End fingers off their well's body net",
 }
 UNIT_WORDS = {"deg": "degrees"}
 
@@ -434,19 +439,19 @@ def layout_detail(run, row, value):
     """The matched group or net pair behind a layout row's worst value, from the bench's log."""
     log = read_text(run.folder / "spec" / row.bench / parse_place(value.where).folder / "command.log")
     if row.figure == "layout.net_mismatch":
-        pattern = r"layout\.measure: \S+ (\S+) against (\S+): ([\d.]+) fF and ([\d.]+) fF, ([\d.]+) of the limit"
+        pattern = r"layout\.measure: \S+ (C\([^)]*\)) ([\d.]+) fF against (C\([^)]*\)) ([\d.]+) fF, ([\d.]+) of the limit"
         pairs = [(float(match[5]), match) for match in re.finditer(pattern, log)]
         if pairs:
             ratio, match = min(pairs, key=lambda pair: abs(pair[0] - value.value))
             if abs(ratio - value.value) <= 6e-4:
-                return f"{match[1]}/{match[2]}, {float(match[3]):.1f} and {float(match[4]):.1f} fF"
+                return f"{match[1]} {float(match[2]):.2f} fF, {match[3]} {float(match[4]):.2f} fF"
     if row.figure == "layout.centroid_um":
-        pattern = r"layout\.measure: \S+ (\S+) against (\S+): .*dx (-?[\d.]+) um, dy (-?[\d.]+) um"
-        groups = [(max(abs(float(match[3])), abs(float(match[4]))), match) for match in re.finditer(pattern, log)]
+        pattern = r"layout\.measure: \S+ ([^:]+): centroids .*?dx (-?[\d.]+) dy (-?[\d.]+) um"
+        groups = [(max(abs(float(match[2])), abs(float(match[3]))), match) for match in re.finditer(pattern, log)]
         if groups:
             distance, match = max(groups, key=lambda group: group[0])
             if abs(distance - value.value) <= 1e-4:
-                return f"all {len(groups)} groups, x and y" if distance == 0 else f"{match[1]} against {match[2]}"
+                return f"all {len(groups)} groups, x and y" if distance == 0 else match[1]
     raise DataError(f"the log of {row.bench} at {value.where} does not show the worst value {value.value:g} of {row.name}")
 
 

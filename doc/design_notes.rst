@@ -239,6 +239,164 @@ above 55 degrees (same scratch fixture). More gain margin needs more output-stag
 rather than another Cc2. No row covers the gain margin, the settling row still passes
 with 10 pF, and the compensation is listed for rework in the pending list.
 
+Gain margin and peaking in the stability bench
+----------------------------------------------
+
+The stability bench now prints ``gain_margin_db`` at every level and ``peaking_db``
+once, and the gain_margin row (10 dB or more) and the stretch peaking row (1 dB or
+less) read them at both loads. The margin lines live in ``benches/loop_margin.inc``,
+which the bench includes inside its control block. signoff copies the include into its
+run deck, so the sign-off run executes the same lines. The margin is read where the
+loop phase first passes -180 degrees above the unity crossing, interpolated between
+sweep points. When the phase margin is negative the phase has already passed -180
+degrees below unity, and the last crossing before unity gives a negative margin. A
+loop whose phase never gets there is read at the top of the sweep, with a note in the
+log. Peaking is the largest \|V(OUT)/V(INP)\| over its value at 10 uHz, with the loop
+closed and the input at VSW.
+
+``tests/test_loop_margin.py`` runs the same include on loops built from buffered RC
+sections: three equal poles with A0 = 2, 4 and 16 (+12.04, +6.02 and -6.02 dB), two
+poles whose phase never reaches -180 degrees (read at 1 MHz), and a negative DC gain,
+which must fail. The peaking include is checked on second-order low-passes with Q of
+0.5, 1 and 2 and a DC gain of 2. Each of these edits to the includes made the tests
+fail before the includes were trusted: margin sign flipped, margin as a magnitude, no
+interpolation, the crossing at -170 degrees, a negative margin read at unity, peaking
+with its sign flipped, and peaking without the DC reference.
+
+On the earlier output stage (Cc2 and Rz from OUT to N) the rows fail as they should. A run
+on a copy of the earlier cells gave 4.71 dB and 2.15 dB of peaking at ff_hot with 10
+pF (``signoff sim ... stability --corner ff_hot --schematic``, schematic). With a copy
+of the bench whose loop gain had its sign flipped, every level stopped with the error
+that the loop gain is not positive at DC (tt, 10 pF, schematic).
+
+Compensation into the cascode source
+------------------------------------
+
+The CMRR stage now has an NMOS cascode in each branch of its mirror (xmc7 on the diode
+side, xmc8 under N, gates on VCN), and Cc2 returns into NC, the source of xmc8. N then
+carries no Miller capacitor, and Cc2 cannot feed OUT forward into N.
+
+The first cut of this device list (xmc7 and xmc8 at 2/1 um, Cc2 0.8 pF with Rz 8.9
+kOhm into NC) was no better than the earlier output stage with 10 pF: 3.72 dB at tt, 9.11
+dB at ff_hot and 1.23 dB at ss_cold, where the closed loop peaked by 9.4 dB
+(``build/comp_guess_tt``, ``comp_guess_ff_hot``, ``comp_guess_ss_cold``, schematic). A
+scan of Cc2 near the 0.27 pF first estimated from gm_c (scratch loop-gain decks at 13
+levels, schematic) made it worse still: 0.13 pF gave -9.1 dB and 0.25 pF gave -0.4 dB
+at ff_hot, with 15 dB of peaking at tt. That was the first attempt.
+
+The cause is M1. With the loop broken at INN, M1 follows INN at 0.97 V/V at low
+frequency and still at 0.8 V/V at 1 MHz, because it is the diode node of the input
+stage's bottom mirror, and the CMRR pair takes X1 - M1. So part of the signal reaches
+N without passing the Cc1 integrator, and above about 1 MHz the loop gain lies near 0
+dB instead of falling. The margin is then set by how fast the local loop X1, N, OUT,
+Cc1 rolls off (near gm2 / (2 pi Cc2)) against the inner loop OUT, Cc2, NC, N, whose
+pole pair gets its damping from gm_c / Cc2. A scratch deck that fed M1 to the CMRR
+stage through a 16 kHz low-pass gave 19.5 dB with the first cut (tt, schematic), which
+confirmed the path. We did not keep the filter, because M1 must follow the tail's
+shift at the crossover.
+
+Two changes help. xmsn, the class-AB sink, now takes its 0.5 uA from NC instead of N,
+so the floating pair's current also flows through xmc8. That raises gm_c from 13 to 21
+uS at tt for no supply current, and alone lifted the worst margin to 10.4 dB (scratch,
+0.8 pF). The second attempt then made the CMRR pair weak (4 fingers of 0.5/8 um a
+side, gm2 3.3 uS) with Cc2 0.52 pF and Rz 33 kOhm in series: 13.5 dB at worst, 67
+degrees with the ladder and 3.90 us of settling, but 176 to 195 uVrms of noise against
+120 (``build/comp_a1_stab_*``, ``comp_a1_settle_*``, ``comp_a1_noise``, schematic).
+Current noise at N (the CMRR mirror, xmsn and its VBN diode) refers to the input
+through gm2, so the pair went back to 3/2 um (gm2 11.2 uS).
+
+The third attempt kept that pair and grew Cc2 instead. With gm2 at 11.2 uS, 1.17 pF
+brings the local loop down near 1.5 MHz, and the inner pole pair stays well damped
+because gm_c is large enough. A nulling resistor in series with Cc2 did nothing useful
+here. With 1.17 pF, 2.9 kOhm changed the worst margin by 0.1 dB, and with 0.8 pF, 17
+kOhm cut it from 10.4 to 6.1 dB and 33 kOhm let the closed loop peak by 10 dB (scratch
+runs). So Rz moved to Cc1, where its zero near 5 MHz adds phase at the unity crossing.
+It raises the ladder's phase margin by 2 to 6 degrees and lowers the noise by about 4
+uVrms, for 0.4 dB of the worst gain margin (scratch, Cc1 still 3.9 pF). Cc1 went from
+3.9 to 3.55 pF to win back settling, which was 4.17 us at ss_cold with 3.9 pF
+(``build/comp_a3_settle_ss_cold``) against 4.08 us for the earlier output stage, both
+schematic.
+
+With these sizes (Cc2 1.17 pF, Rz 8.9 kOhm, no VCN bypass) every row of the touched
+benches was met on the schematic, before the extracted core changed them again (next
+section):
+
+============  ======  =========  =========  ========  =========  =======  ==========
+corner        load    gain       phase      peaking   settling   noise    Iq
+                      margin     margin
+============  ======  =========  =========  ========  =========  =======  ==========
+tt            10 pF   14.02 dB   87.1 deg   0.00 dB   3.37 us    96.9     23.27 uA
+tt            ladder  19.44 dB   83.9 deg   0.00 dB   3.35 us
+ss_cold       10 pF   12.97 dB   88.7 deg   0.00 dB   3.84 us    96.7
+ss_cold       ladder  20.14 dB   86.0 deg   0.00 dB   3.70 us
+ff_hot        10 pF   12.98 dB   83.7 deg   0.00 dB   3.06 us    108.6
+ff_hot        ladder  16.19 dB   78.1 deg   0.00 dB   3.04 us
+============  ======  =========  =========  ========  =========  =======  ==========
+
+The margins are the worst over every level of the sweep, noise (uVrms) and Iq are per
+corner, and the closed loop no longer peaks at all. The runs are
+``build/comp_final_stab_*``, ``comp_final_settle_*``, ``comp_final_noise`` and
+``comp_final_supply``. The staircase error is 0.41 mV at worst (tt,
+``comp_final_function``) and the CMRR 88.2 dB at worst (tt, sample 16,
+``comp_final_cmrr``), all schematic. The earlier output stage read 112.0 uVrms of noise at
+ff_hot and 0.40 mV of staircase error on the schematic.
+
+At the crossover the loop gain at DC is +144 dB at ff_hot, +153 dB at tt and +157 dB
+at ss_cold with zero phase, and no level reported a negative sign. An operating point
+of the buffer at VSW (scratch, schematic) gives xmc8 a gm_c of 19.9, 16.3 and 22.2 uS
+at tt, ff_hot and ss_cold, so the cascode path works up to gm_c / (2 pi Cc2) = 2.7,
+2.5 and 2.7 MHz with Cc2 at 1.17, 1.03 and 1.31 pF, two to three and a half times the
+unity crossing (0.76 to 1.25 MHz).
+
+Two things remain thin. At ff_hot N sits at 0.61 V and NC at 0.49 V, so xmc8 runs with
+0.12 V across it, at the edge of saturation. A longer cascode (1/2 um) that clears it
+lost 2 to 9 dB of margin in scratch runs, because gm_c falls with it. Raising the
+class-AB current to 0.9 uA to feed more of it through xmc8 gained 1 to 3 dB, but added
+about 6 uVrms of noise, and xmsp and xmsn drifted up to 4 % apart over the corners,
+which moved X1 from M1 by up to 5 mV (scratch). Taking the extra current from a 1.6:1
+CMRR mirror instead of xmsn cut the noise to 100 uVrms but dropped the margin to 1.4
+dB at ss_cold, because an unequal mirror turns the large common swing of X1 and M1
+into current at N.
+
+Compensation on the extracted core
+----------------------------------
+
+The sizes above held on the schematic but not once the redrawn CMRR stage was
+extracted. The stability bench gave 9.03 dB at ss_cold with 10 pF, 10.78 dB at tt and
+12.86 dB at ff_hot, the ss_cold figure at inputs from 3.3 V to 4.3 V (``signoff sim
+signoff/cooltrimbuffer.toml stability``, runs ``build/lead_stab_*``, extracted core).
+Scratch copies of those decks with groups of the CMRR stage's extracted capacitors
+removed showed where the margin went. Without any of them it came back to 13.2 dB.
+The CS well against the substrate (48 fF) cost 2.6 dB, and the NC and VCN capacitors
+about 1.2 to 1.9 dB each. VCN is a high-impedance bias line (one 0.35 uA diode), and the
+gate-source capacitance of xmc8 with 2.1 fF of extracted NC-VCN coupling puts the swing
+that Cc2 drives into NC onto it. A bypass capacitor on VCN in ``ctb_bias`` brought every
+corner to 13 dB or more. 0.2 pF was already enough, and 0.5 pF (a 16 x 16 um MIM
+capacitor) is used.
+
+The settle bench then found a limit cycle that no AC run shows. At ss_cold with 10 pF
+the step from 1.93 V to 2.93 V never settled (19.9 us, the end of its window), and OUT
+swung by 0.45 V at 17 MHz, with NC following OUT almost one to one through Cc2 and N
+swinging between 0.69 V and 1.1 V (``build/v2_settle_ss_cold``, extracted core, and
+the same without the bypass). The buffer held at 2.93 V from its operating point is
+stable, so the step drives the class-AB pair into currents where the inner loop through
+Cc2, NC and N has too much gain. Extra capacitance at N (50 or 150 fF) and a 5 kOhm
+resistor in series with Cc2 made it worse. A smaller Cc2 stops it, because the inner
+loop's gain above gm_c / (2 pi Cc2) scales with Cc2. With 1.0 pF and the VCN bypass
+the stability bench gave 12.2 dB at ff_hot, but the full settle deck still oscillated
+after the steps to 1.2 V and past the crossover at tt and ss_cold (``build/v3_settle_*``,
+extracted core). With 0.82 pF (20 x 20 um) none of its steps at tt or ss_cold
+oscillated (scratch copies of those decks). The smaller Cc2 costs margin at ff_hot,
+which a shorter Rz (5 um, about 5.6 kOhm, zero near 8 MHz) partly wins back.
+
+The final output stage has Cc1 3.55 pF with Rz 5.6 kOhm, Cc2 0.82 pF into NC, and the
+0.5 pF bypass on VCN. On the extracted core the worst gain margin is 10.74 dB at
+ff_hot, 12.50 dB at ss_cold and 12.34 dB at tt (10 pF in each case), the phase margin
+78.5 degrees or more, no closed-loop peaking, and the settling 3.79 us at worst
+(ss_cold), from ``signoff sim signoff/cooltrimbuffer.toml stability`` and ``settle`` at
+each corner (``build/v4_stab_*``, ``build/v4_settle_*``). The sign-off run in the
+README gives the figures of record.
+
 Model parameters
 ----------------
 

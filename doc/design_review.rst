@@ -8,7 +8,9 @@ that showed it, how serious it was, what the design does about it and which run
 keeps it covered. R1 to R12 come from the first review, N1 to N3 from the second.
 S1 to S8 and L1 to L6 come from a third review, held when the first cut landed. Its
 S-findings were read from the landed circuit and its waveforms, its L-findings from
-the plan for the drawn core, the model and the datasheet.
+the plan for the drawn core, the model and the datasheet. The T- and P-findings in the
+second table come from a review of the drawn core's landing (T from the landed netlists,
+GDS and benches, P from the plan's reading).
 
 .. list-table::
    :header-rows: 1
@@ -236,3 +238,98 @@ the plan for the drawn core, the model and the datasheet.
        every operating point of the trim search starts cold, and it stands in the
        pending list with the attempts made (design notes, cost of a trim run).
      - ``.ci/run``
+
+Review of the drawn core's landing
+----------------------------------
+
+The findings below that the compensation and the core's layout answer. The others of
+that review (the model, the datasheet and the CI time) are still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 28 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - T6
+     - Metal-2 columns crossed matched gates of one side only (the bottom mirror's
+       xmn4 under FPR and NT, the n pair, the CMRR pair). Metal over a gate shifts its
+       current and the kit models none of it.
+     - serious
+     - Every column runs beside the groups, and a matched pair leaves its group
+       between two tracks of the group's body net. No metal crosses any matched gate.
+     - layout_gate_metal (li, metal 1 and metal 2 over each gate against its
+       mirror-image gate, 0.05 um2); pytest with a 0.14 x 10 um wire over one finger
+   * - T7
+     - The centroid row found fingers by labels that the layout script wrote, so a
+       wiring swap that LVS accepts read 0.0000.
+     - serious
+     - ``layout/measure.py`` finds every finger by its extracted gate, source, drain
+       and well nets (KLayout's net extraction), names inner nets from the schematic,
+       and stops when a finger's nets and the table of matched groups disagree. The
+       script writes no device labels.
+     - layout_centroid; the planted fault that exchanges the wiring of one xmp1 and
+       one xmp2 finger in place (6 um in x); pytest with the wiring swap and with
+       the labels of the old script left in place
+   * - T8
+     - Matched nets passed on their totals while their neighbours differed (FNR
+       coupled 1.56 fF to VSW, FNL 0.06 fF).
+     - minor
+     - Tracks of other nets leave a group on the side away from the matched pair, and
+       every coupling is compared per neighbour.
+     - layout_matched_nets, C(A, n) against C(B, n') from the C-only extraction;
+       pytest with equal totals and one differing neighbour
+   * - T9
+     - The folding-source and tail rows were mirror-swapped, not symmetric, and the
+       n-tail mirror and the CMRR tail had no dummies and no common centroid.
+     - minor
+     - The folding sources and tail are one symmetric row; the n-tail mirror is two
+       fingers a side in two mirrored rows; the CMRR tail sits between its dummies.
+       Every group ends in dummies on its well's body net.
+     - layout_centroid, layout_moments (x2 and y2 about the common centroid, 1 %),
+       layout_end_fingers
+   * - T10
+     - With 10 pF the gain margin was 5.4 dB at ff_hot and the closed loop peaked by
+       2.8 dB.
+     - serious
+     - Cascodes in the CMRR mirror and Cc2 from OUT into the output cascode's source
+       (NC), the class-AB sink on NC, Rz moved in series with Cc1 (design notes,
+       compensation into the cascode source).
+     - gain_margin at every corner, both loads and every level of the stability
+       bench; the stretch peaking row; pytest of the measurement on three-pole loops
+       with known margins, one of them negative
+   * - T14
+     - core_pretrim_offset ran at tt only, because the row named no corners.
+     - minor
+     - The row names tt, ss_cold and ff_hot.
+     - core_pretrim_offset in ``signoff/ctb_core.toml``
+   * - P3
+     - A metal-over-gate bound of 1 % or 0.5 um2 passes a 0.14 x 10 um wire over one
+       p-pair finger, and end dummies read from the drawing's order cannot tell a
+       dummy from an active finger wired in its place.
+     - serious
+     - Metal compared per layer, finger against mirror-image finger, within 0.05 um2;
+       end fingers classified by their extracted nets.
+     - pytest: a one-sided wire, an end dummy swapped with its neighbour, an end
+       dummy of another size and a row without dummies all fail
+   * - P4
+     - Coupling compared with the same neighbour fails a correct layout, because each
+       gate couples to its own drain strap, and a one-row ``A B B A`` fails second
+       moments within 1 %.
+     - serious
+     - C(A, n) compared with C(B, n'), n' the mirror partner; groups drawn as two
+       mirrored rows or one balanced row.
+     - pytest: own-drain straps pass with the partner map and fail without it; a
+       balanced row passes the moments and a one-row ``A B B A`` fails
+   * - P5
+     - A Miller capacitor from OUT into the folded cascode closes the outer loop, and
+       the CMRR diode has the wrong sign.
+     - serious
+     - Cc2 into the source of the NMOS cascode under N. The loop gain is positive at
+       DC at every level, and gm_c / (2 pi Cc2) sits at 2.5 to 2.7 MHz, above the
+       unity crossing (design notes).
+     - gain_margin; the stability bench's sign check at DC, shown failing on a copy
+       with the loop's sign flipped

@@ -11,7 +11,7 @@ from matplotlib.patches import Patch
 from mpl_toolkits.axes_grid1.anchored_artists import AnchoredSizeBar
 from PIL import Image
 
-from layout.measure import GDS_FOLDER, LayoutError, top_cell
+from layout.measure import GDS_FOLDER, LayoutError
 
 # (name, layer, datatype, face colour, opacity), drawn bottom up
 LAYERS = [
@@ -31,6 +31,16 @@ OUTPUT_FOLDER = Path("doc")
 WIDTH_IN = 6.5
 DPI = 110
 COLOURS = 192
+
+
+def top_cell(path, name):
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutError(f"{path} does not exist; run python3 -m layout.core first")
+    for cell in gdstk.read_gds(str(path), unit=1e-6).cells:
+        if cell.name == name:
+            return cell
+    raise LayoutError(f"{path} has no cell {name}")
 
 
 def _scale_um(span):

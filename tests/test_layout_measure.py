@@ -3,92 +3,202 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from layout.measure import (GROUPS, LayoutError, compare_group, gates_by_name, main, net_capacitance, net_mismatch,
-                            spice_value, top_cell)
+from layout import core
+from layout.measure import (TABLE, Array, LayoutError, Member, cell_fingers, coupling_figures, layout_figures, main,
+                            spice_value)
 
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 NETS = CASES / "layout_nets.spice"
 
 PITCH = 7.0
 ROW_HEIGHT = 15.0
 WIDTH = 4.0
 LENGTH = 2.0
-ORIGIN = (3.1, -2.2)
+
+# letter: (gate, drain, source); "D" is a dummy on the substrate's net
+WIRING = {"A": ("GA", "DA", "S"), "B": ("GB", "DB", "S"), "D": ("VSS", "VSS", "VSS")}
 
 
-def draw(path, cell_name, rows, names=None, label_shift=(0.0, 0.0)):
-    """One finger a letter, rows from the bottom up. Letters map to label texts through names; "D" is a dummy."""
-    names = names or {"A": "xma", "B": "xmb"}
-    cell = gdstk.Cell(cell_name)
+def pad(cell, layer_stack, x, y, net):
+    """A contact from a lower layer up to a labelled metal-1 pad."""
+    for layer, half in layer_stack:
+        cell.add(gdstk.rectangle((x - half, y - half), (x + half, y + half), layer=layer[0], datatype=layer[1]))
+    cell.add(gdstk.Label(net, (x, y), layer=68, texttype=5))
+
+
+def contact(cell, x, y, net):
+    pad(cell, [((66, 44), 0.085), ((67, 20), 0.2), ((67, 44), 0.085), ((68, 20), 0.2)], x, y, net)
+
+
+def draw(path, rows, wiring=None, metal=(), labels=None, short=()):
+    """NMOS fingers on the substrate, one a letter, rows from the bottom up, each net on its own labelled pads.
+
+    wiring maps (row, column) to a letter whose nets that finger gets, in place of the letter drawn there;
+    labels writes the drawn letters as text on layer 250, as a script might; fingers at the
+    places in short get half the gate length.
+    """
+    wiring = wiring or {}
+    cell = gdstk.Cell("pairs")
     for row, pattern in enumerate(rows):
-        y = ORIGIN[1] + row * ROW_HEIGHT
-        cell.add(gdstk.rectangle((ORIGIN[0] - 1.5, y - WIDTH / 2), (ORIGIN[0] + (len(pattern) - 1) * PITCH + 1.5, y + WIDTH / 2),
-                                 layer=65, datatype=20))
+        y = row * ROW_HEIGHT
         for column, letter in enumerate(pattern):
-            x = ORIGIN[0] + column * PITCH
-            cell.add(gdstk.rectangle((x - LENGTH / 2, y - WIDTH / 2 - 0.5), (x + LENGTH / 2, y + WIDTH / 2 + 0.5), layer=66, datatype=20))
-            if letter != "D":
-                cell.add(gdstk.Label(names[letter], (x + label_shift[0], y + label_shift[1]), layer=250, texttype=0))
+            x = column * PITCH
+            gate, drain, source = WIRING[wiring.get((row, column), letter)]
+            length = LENGTH / 2 if (row, column) in short else LENGTH
+            cell.add(gdstk.rectangle((x - LENGTH / 2 - 1, y - WIDTH / 2), (x + LENGTH / 2 + 1, y + WIDTH / 2), layer=65, datatype=20))
+            cell.add(gdstk.rectangle((x - LENGTH / 2 - 1.2, y - WIDTH / 2 - 0.2), (x + LENGTH / 2 + 1.2, y + WIDTH / 2 + 0.2),
+                                     layer=93, datatype=44))
+            cell.add(gdstk.rectangle((x - length / 2, y - WIDTH / 2 - 0.5), (x + length / 2, y + WIDTH / 2 + 1.2), layer=66, datatype=20))
+            contact(cell, x, y + WIDTH / 2 + 0.8, gate)
+            contact(cell, x - LENGTH / 2 - 0.5, y, source)
+            contact(cell, x + LENGTH / 2 + 0.5, y, drain)
+            if labels:
+                cell.add(gdstk.Label(letter, (x, y), layer=250, texttype=0))
+    # substrate tap on VSS
+    x, y = -2 * PITCH, 0.0
+    cell.add(gdstk.rectangle((x - 1, y - 1), (x + 1, y + 1), layer=65, datatype=44))
+    cell.add(gdstk.rectangle((x - 1.2, y - 1.2), (x + 1.2, y + 1.2), layer=94, datatype=20))
+    contact(cell, x, y, "VSS")
+    for box in metal:
+        cell.add(gdstk.rectangle(*box, layer=68, datatype=20))
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(cell)
     library.write_gds(str(path))
     return path
 
 
-def gates(tmp_path, rows, **options):
-    return gates_by_name(top_cell(draw(tmp_path / "cell.gds", "cell", rows, **options), "cell"))
+def fingers(tmp_path, rows, **options):
+    draw(tmp_path / "pairs.gds", rows, **options)
+    (tmp_path / "cells").mkdir(exist_ok=True)
+    (tmp_path / "cells" / "pairs.spice").write_text("* test cell\n.subckt pairs GA GB DA DB S VSS\n.ends pairs\n")
+    return cell_fingers(tmp_path, "pairs", tmp_path / "cells")
 
 
-# centroids
+def pair_table(first="A", second="B", count=None):
+    members = {"A": Member("n", "GA", "DA", "S", count or 0), "B": Member("n", "GB", "DB", "S", count or 0)}
+    return [Array("pair", "VSS", members, [("pair", first, second)])]
+
+
+def figures(tmp_path, rows, first="A", second="B", **options):
+    found = fingers(tmp_path, rows, **options)
+    count = sum(row.count("A") for row in rows)
+    result, _ = layout_figures(found, "pairs", pair_table(first, second, count))
+    named = {}
+    for name, value in result:
+        named.setdefault(name, []).append(value)
+    return named
+
+
+# centroids and second moments
 @pytest.mark.parametrize("rows, dx, dy", [
-    (["D A B B A D"], 0.0, 0.0),
-    (["A B B A", "B A A B"], 0.0, 0.0),
-    (["A A B B"], 2 * PITCH, 0.0),
-    (["A A A B", "B B B A"], 0.0, ROW_HEIGHT / 2),
-    (["A A B B", "A A B B"], 2 * PITCH, 0.0),
+    (["DABBAD", "DBAABD"], 0.0, 0.0),
+    (["DABABD", "DBABAD"], 0.0, 0.0),
+    (["DAABBD"], 2 * PITCH, 0.0),
+    (["DAAABD", "DBBBAD"], 0.0, ROW_HEIGHT / 2),
 ])
-@pytest.mark.parametrize("order", [("xma", "xmb"), ("xmb", "xma")])
+@pytest.mark.parametrize("order", [("A", "B"), ("B", "A")])
 def test_centroid(tmp_path, rows, dx, dy, order):
-    found = gates(tmp_path, [row.replace(" ", "") for row in rows])
-    comparison = compare_group(found, (order[0],), (order[1],))
-    assert comparison.dx == pytest.approx(dx, abs=1e-9)
-    assert comparison.dy == pytest.approx(dy, abs=1e-9)
+    found = figures(tmp_path, rows, *order)
+    assert found["centroid_um"] == pytest.approx([dx, dy], abs=1e-6)
 
 
-def test_gate_area_and_fingers(tmp_path):
-    found = gates(tmp_path, ["DAABBD"])
-    assert found["xma"].fingers == 2
-    assert found["xma"].area == pytest.approx(2 * WIDTH * LENGTH)
-    assert found["xma"].x == pytest.approx(ORIGIN[0] + 1.5 * PITCH)
-    assert found["xma"].y == pytest.approx(ORIGIN[1])
+def test_balanced_row_passes_moments(tmp_path):
+    assert max(figures(tmp_path, ["DABBABAABD"])["moment_pct"]) < 1
 
 
-def test_union_of_groups(tmp_path):
-    names = {"A": "xmsw1", "B": "xmp1", "C": "xmp2", "E": "xmsw2"}
-    found = gates(tmp_path, ["AEBCBCAE"], names=names)
-    comparison = compare_group(found, ("xmsw1", "xmsw2"), ("xmp1", "xmp2"))
-    assert comparison.dx == pytest.approx(0.0, abs=1e-9)
-    assert compare_group(found, ("xmsw1",), ("xmsw2",)).dx == pytest.approx(PITCH)
+def test_one_row_fails_moments(tmp_path):
+    found = figures(tmp_path, ["DABBAD"])
+    assert found["centroid_um"] == pytest.approx([0, 0], abs=1e-6)
+    assert found["moment_pct"][0] > 1
 
 
-# layout errors
-def test_missing_gds(tmp_path):
-    with pytest.raises(LayoutError, match="does not exist"):
-        top_cell(tmp_path / "absent.gds", "cell")
+def test_wiring_swap_with_places_kept(tmp_path):
+    # the first A and B of the top row exchange nets while the drawn letters stay as labels
+    found = figures(tmp_path, ["DABBAD", "DBAABD"], wiring={(1, 1): "A", (1, 2): "B"}, labels=True)
+    assert max(found["centroid_um"]) > 0.01
 
 
-def test_label_on_no_gate(tmp_path):
-    with pytest.raises(LayoutError, match="no gate"):
-        gates(tmp_path, ["ABBA"], label_shift=(PITCH / 2, 0.0))
+# metal over gates
+def test_correct_mirrored_pair_passes(tmp_path):
+    found = figures(tmp_path, ["DABBAD", "DBAABD"])
+    assert max(found["centroid_um"]) < 0.01
+    assert max(found["moment_pct"]) < 1
+    assert max(found["gate_metal_um2"]) < 0.05
+    assert max(found["end_finger_nets"]) == 0
 
 
-def test_group_without_fingers(tmp_path):
-    found = gates(tmp_path, ["DAAD"])
-    with pytest.raises(LayoutError, match="xmb"):
-        compare_group(found, ("xma",), ("xmb",))
+def test_one_sided_metal_fails(tmp_path):
+    # 0.14 um wide metal-1 wire 10 um long across one A finger only
+    x = PITCH
+    found = figures(tmp_path, ["DABBAD", "DBAABD"], metal=[((x - 0.07, -5), (x + 0.07, 5))])
+    assert max(found["gate_metal_um2"]) > 0.05
 
 
-# net capacitance
+def test_mirrored_metal_passes(tmp_path):
+    # the same wire over the A finger and over its mirror-image B finger, across the centre
+    wires = [((PITCH - 0.07, -5), (PITCH + 0.07, 5)), ((4 * PITCH - 0.07, ROW_HEIGHT - 5), (4 * PITCH + 0.07, ROW_HEIGHT + 5))]
+    assert max(figures(tmp_path, ["DABBAD", "DBAABD"], metal=wires)["gate_metal_um2"]) < 0.05
+
+
+# end fingers
+def test_end_dummy_swapped_with_its_neighbour_fails(tmp_path):
+    found = figures(tmp_path, ["DABBAD", "DBAABD"], wiring={(0, 0): "A", (0, 1): "D"})
+    assert max(found["end_finger_nets"]) > 0
+
+
+def test_end_dummy_of_another_size_fails(tmp_path):
+    assert max(figures(tmp_path, ["DABBAD", "DBAABD"], short={(0, 0)})["end_finger_nets"]) > 0
+
+
+def test_row_without_dummies_fails(tmp_path):
+    assert max(figures(tmp_path, ["ABBA", "BAAB"])["end_finger_nets"]) > 0
+
+
+# the table against the layout
+def test_unknown_finger_inside_a_group(tmp_path):
+    found = fingers(tmp_path, ["DABBAD", "DBAABD"])
+    inner = next(f for f in found if f.gate == "GA" and abs(f.x - 2 * PITCH) < 0.1)
+    inner.gate = "GX"
+    table = pair_table(count=4)
+    table[0].members["A"].count = 3
+    with pytest.raises(LayoutError, match="which the table does not list"):
+        layout_figures(found, "pairs", table)
+
+
+def test_wrong_count(tmp_path):
+    found = fingers(tmp_path, ["DABBAD", "DBAABD"])
+    with pytest.raises(LayoutError, match="the table has 3"):
+        layout_figures(found, "pairs", pair_table(count=3))
+
+
+def test_missing_side(tmp_path):
+    found = fingers(tmp_path, ["DAAAAD"])
+    with pytest.raises(LayoutError, match="0 fingers have the nets of B"):
+        layout_figures(found, "pairs", pair_table(count=4))
+
+
+# coupling per neighbour
+def test_neighbour_that_differs_fails():
+    result, notes = coupling_figures(NETS.read_text(), "neighbour_differs", [("INP", "INN")], [("INP", "INN")])
+    assert max(value for _, value in result) > 1
+    assert any("VSW" in note for note in notes)
+
+
+def test_own_drain_straps_pass():
+    partners = [("INP", "INN"), ("FPL", "FPR")]
+    result, _ = coupling_figures(NETS.read_text(), "own_drain", [("INP", "INN"), ("FPL", "FPR")], partners)
+    assert max(value for _, value in result) < 1
+    # the same neighbour on both sides would fail this layout
+    same, _ = coupling_figures(NETS.read_text(), "own_drain", [("INP", "INN")], [])
+    assert max(value for _, value in same) > 1
+
+
+def test_net_without_capacitor():
+    with pytest.raises(LayoutError, match="touches FNL"):
+        coupling_figures(NETS.read_text(), "neighbour_differs", [("FNL", "FNR")], [])
+
+
 @pytest.mark.parametrize("word, farads", [
     ("2.5f", 2.5e-15), ("1fF", 1e-15), (".5p", 0.5e-12), ("3n", 3e-9), ("4u", 4e-6), ("5m", 5e-3),
     ("2meg", 2e6), ("1e-15", 1e-15), ("1.5E-12", 1.5e-12), ("2e-3p", 2e-15),
@@ -103,62 +213,41 @@ def test_garbled_value(word):
         spice_value(word)
 
 
-@pytest.mark.parametrize("first, second", [("INP", "INN"), ("INN", "INP")])
-def test_net_pair(first, second):
-    farads = net_capacitance(NETS.read_text(), "ctb_input_stage", [first, second])
-    assert farads["INP"] == pytest.approx(2.6e-15)
-    assert farads["INN"] == pytest.approx(2.5e-15)
-    assert net_mismatch(farads[first], farads[second]) == pytest.approx(0.1 / 0.5)
+# command bench on the drawn core
+@pytest.fixture
+def drawn(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(core, "OUT", str(tmp_path))
+    core.input_stage()
+    core.cmrr_stage()
+    return tmp_path
 
 
-def test_nets_of_both_cells():
-    text = NETS.read_text()
-    farads = net_capacitance(text, "ctb_input_stage", ["FPL", "FPR", "FNL", "FNR"])
-    assert farads == pytest.approx({"FPL": 1e-12, "FPR": 1.01e-12, "FNL": 7e-15, "FNR": 7.2e-15})
-    assert net_mismatch(farads["FPR"], farads["FPL"]) == pytest.approx(0.01 / (0.02 * 1.01))
-    assert net_capacitance(text, "ctb_cmrr_stage", ["M1", "X1"]) == pytest.approx({"X1": 1.5e-15, "M1": 1.2e-15})
-
-
-def test_missing_net():
-    with pytest.raises(LayoutError, match="no net FNX"):
-        net_capacitance(NETS.read_text(), "ctb_input_stage", ["FNL", "FNX"])
-
-
-def test_net_without_capacitor():
-    with pytest.raises(LayoutError, match="VCN"):
-        net_capacitance(NETS.read_text(), "ctb_input_stage", ["VCN"])
-
-
-def test_garbled_netlist(tmp_path):
-    text = NETS.read_text().replace("Cw3 FPL VSS 1p", "Cw3 FPL VSS 1p0")
-    with pytest.raises(LayoutError, match="1p0"):
-        net_capacitance(text, "ctb_input_stage", ["INP", "INN"])
-
-
-# command bench
-def draw_core(folder):
-    """Both cells with every group drawn common-centroid in one row."""
-    for cell_name, groups in GROUPS.items():
-        names = sorted({name for group in groups for side in group for name in side})
-        letters = "ABCEFGHIJKLMNOPQRSTUVWXYZ"[:len(names)]
-        row = "".join(letters) + "".join(reversed(letters))
-        draw(folder / f"{cell_name}.gds", cell_name, [row], names=dict(zip(letters, names)))
-
-
-def test_bench(tmp_path, capsys):
-    draw_core(tmp_path)
-    main(["--gds", str(tmp_path), "--netlist", str(NETS)])
+def test_bench_on_drawn_core(drawn, capsys):
+    main(["--gds", str(drawn), "--netlist", str(NETS)])
     lines = capsys.readouterr().out.split("\n")
-    figures = [line.split(" = ") for line in lines if line]
-    assert len(figures) == len(lines) - 1
-    centroids = [float(value) for name, value in figures if name == "centroid_um"]
-    nets = [float(value) for name, value in figures if name == "net_mismatch"]
-    assert centroids == [0.0] * 14
-    assert nets == pytest.approx([0.2, 0.01 / 0.0202, 0.4, 0.6], abs=1e-6)
+    found = {}
+    for line in filter(None, lines):
+        name, value = line.split(" = ")
+        found.setdefault(name, []).append(float(value))
+    groups = sum(len(array.groups) for table in TABLE.values() for array in table)
+    assert len(found["centroid_um"]) == 2 * groups
+    assert max(found["centroid_um"]) < 0.01
+    assert max(found["moment_pct"]) < 1
+    assert max(found["gate_metal_um2"]) < 0.05
+    assert max(found["end_finger_nets"]) == 0
+    assert 0 < max(found["net_mismatch"]) < 1
 
 
-def test_bench_without_gds(tmp_path):
-    draw_core(tmp_path)
-    (tmp_path / "ctb_cmrr_stage.gds").unlink()
+def test_bench_without_gds(drawn):
+    (drawn / "ctb_cmrr_stage.gds").unlink()
     with pytest.raises(SystemExit, match="ctb_cmrr_stage.gds does not exist"):
-        main(["--gds", str(tmp_path), "--netlist", str(NETS)])
+        main(["--gds", str(drawn), "--netlist", str(NETS)])
+
+
+def test_bench_without_extraction(drawn, tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(SystemExit, match="does not exist"):
+        main(["--gds", str(drawn), "--netlist", str(tmp_path / "absent.spice")])
+    with pytest.raises(SystemExit, match="no netlist"):
+        main(["--gds", str(drawn)])

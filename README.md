@@ -15,8 +15,8 @@ VDD-0.2 V.
                 |
   INP --+--> ctb_input_stage --X1, M1--> ctb_cmrr_stage --N--> ctb_output_stage --+--> OUT
   INN --+    n and p pairs, one tail,    p pair compares X1    class-AB pair,      |
-     ^       tail switch on VSW,         with M1, NMOS mirror  Cc1 to X1,          |
-     |       folded cascode, FPL FPR                           Cc2 and Rz to N     |
+     ^       tail switch on VSW,         with M1, cascoded     Rz and Cc1 to X1,   |
+     |       folded cascode, FPL FPR     NMOS mirror   --NC-->  Cc2 to NC          |
      |            ^     ^                                                          |
      |            +-----+---- ctb_trim_dac (p pair) <-- TRIMP[5:0], INP, VSW        |
      |            +-----+---- ctb_trim_dac (n pair) <-- TRIMN[5:0], INP, VSW        |
@@ -200,14 +200,22 @@ parts from their spread and runs the system team's 1024-level ramp on them
 ## Drawn core
 
 `layout/core.py` draws `ctb_input_stage` and `ctb_cmrr_stage` with gdstk, every matched
-device as fingers of one unit in a common-centroid row, with dummies on their own well's
-body net and a tap ring around every well. The n pair sits in an isolated p-well over
-deep n-well. Both cells are checked by Magic, KLayout and netgen through
-`signoff/ctb_core.toml`, and their C-only extraction replaces the schematics in every
-bench of the buffer. `layout/measure.py` reads the gate-area centroid of both sides of
-every matched group back from the GDS and the wiring capacitance of the matched nets
-from the extraction, because no simulated row sees a pattern. `layout/plot.py` draws the
-two pictures below from the same GDS.
+device as fingers of one unit in common-centroid rows that end in dummies on their own
+well's body net, and a tap ring around every well. It reads the finger sizes from the
+cells' schematics. The n pair sits in an isolated p-well over deep n-well. Metal-2
+columns run beside the groups, never over a gate, and a matched pair leaves its group
+between two tracks of the group's body net. Both cells are checked by Magic, KLayout and
+netgen through `signoff/ctb_core.toml`, and their C-only extraction replaces the
+schematics in every bench of the buffer.
+
+No simulated row sees a pattern, so `layout/measure.py` measures the drawing. It finds
+every finger by its connectivity with KLayout's net extraction (gate, source, drain and
+well), names the inner nets from the schematic, and checks the fingers against its table
+of matched groups. For each group it prints the centroid distance and the second moments
+of both sides, the metal over each gate against its mirror-image gate, and the nets of
+each end finger, and from the extraction it compares each matched net's coupling to every
+neighbour with its partner's coupling to the mirror neighbour. `layout/plot.py` draws
+the two pictures below from the same GDS.
 
 ![ctb_input_stage](doc/ctb_input_stage.png)
 ![ctb_cmrr_stage](doc/ctb_cmrr_stage.png)
@@ -219,7 +227,7 @@ two pictures below from the same GDS.
 | `cells/` | one SPICE subcircuit for each block, and the top level `ctb_buffer.spice` |
 | `cells/ctb_trim_dac.py` | writes `ctb_trim_dac.spice`, whose unit mirrors are too regular to keep by hand |
 | `benches/` | plain ngspice testbenches, one for each figure group, and `column.inc`, the column load and code-pin drivers that they include |
-| `layout/` | the gdstk script of the core, the centroid and matched-net measurement, the layout plots |
+| `layout/` | the gdstk script of the core, the measurement of its matching, the layout plots |
 | `ctb/` | gm/ID sweeps, the trim search and its link to libngspice, the model, its bench and the ramp, the datasheet's plots and results table |
 | `tests/` | pytest of the search and the measurements, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations of the buffer and the drawn core, the locked limits and the pending list |

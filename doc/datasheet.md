@@ -47,8 +47,8 @@ each code pin driven through 1 kOhm from VSS or VDD.
                 |
   INP --+--> ctb_input_stage --X1, M1--> ctb_cmrr_stage --N--> ctb_output_stage --+--> OUT
   INN --+    n and p pairs, one tail,    p pair compares X1    class-AB pair,      |
-     ^       tail switch on VSW,         with M1, NMOS mirror  Cc1 to X1,          |
-     |       folded cascode, FPL FPR                           Cc2 and Rz to N     |
+     ^       tail switch on VSW,         with M1, cascoded     Rz and Cc1 to X1,   |
+     |       folded cascode, FPL FPR     NMOS mirror   --NC-->  Cc2 to NC          |
      |            ^     ^                                                          |
      |            +-----+---- ctb_trim_dac (p pair) <-- TRIMP[5:0], INP, VSW        |
      |            +-----+---- ctb_trim_dac (n pair) <-- TRIMN[5:0], INP, VSW        |
@@ -67,7 +67,9 @@ The CMRR-enhancement stage is a p-input pair that compares X1 with the mirror no
 and drives the gate of the output NMOS. Because it holds X1 at the level of M1, both
 halves of the folded cascode see the same drain voltages at every input level and
 supply. The output stage is a push-pull pair with floating class-AB control, and
-nested Miller compensation (Cc1 3.9 pF to X1, Cc2 0.8 pF with Rz 8 kOhm to N).
+nested Miller compensation. Cc1 (3.55 pF) with the nulling resistor Rz (5.6 kOhm) runs
+from OUT to X1. Cc2 (0.82 pF) runs from OUT into NC, the source of an NMOS cascode
+under N in the CMRR stage's mirror, so N itself carries no Miller capacitor.
 
 Each trim DAC injects a binary fraction of the tail current into the folding nodes,
 weighted by the same tail split as its own pair. So the p code acts where the p pair
@@ -230,10 +232,8 @@ currents must follow the crossover as well.
 Loop gain and phase at the crossover input (INP at VSW) at typical, with each load. The
 loop is broken at INN by a series source, and the phase margin is read at the first
 unity crossing. The phase margin row in the results covers every input level and corner.
-Note that with 10 pF the gain falls only slowly past unity while the phase drops through
--180 degrees near 3 MHz, so the gain margin is small (6.0 dB at tt and 5.4 dB at ff_hot
-near the crossover, and 1.6 dB and 2.8 dB of closed-loop peaking, from scratch AC runs on
-the extracted core). No row of the specification covers it, and it is listed for rework.
+The gain margin row covers every input level, corner and load as well, and the
+closed loop from INP at VSW does not peak (stretch row peaking).
 The late rise of the ladder's curve near 1 GHz comes from the series-source loop break,
 because the closed loop stays below -23 dB above 10 MHz.
 
