@@ -22,8 +22,8 @@ from matplotlib.figure import Figure
 from PIL import Image
 
 from ctb.trim import LOOSE_MV, TIGHT_MV
-from layout.measure import LayoutError, top_cell
-from layout.plot import LAYERS, draw
+from layout.measure import LayoutError
+from layout.plot import LAYERS, draw, top_cell
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN_FOLDER = Path("build/signoff/cooltrimbuffer")
@@ -43,7 +43,8 @@ COMPANIONS = {
     "trim.within_2p5mv": ("residual_mv", LOOSE_MV),
 }
 SOURCE_OF_BENCH = {"model": "model"}
-SOURCE_OF_FIGURE = {"layout.centroid_um": "drawn layout"}
+SOURCE_OF_FIGURE = {"layout.centroid_um": "drawn layout", "layout.moment_pct": "drawn layout",
+                    "layout.gate_metal_um2": "drawn layout", "layout.end_finger_nets": "drawn layout"}
 PLOT_CORNER = "tt"
 LOADS = {"1": "ladder", "0": "10 pF"}
 STEP_V = 1.0

@@ -33,8 +33,9 @@ Results
 
 Every figure below is from schematic transistors with the estimated wire loads, no
 mismatch, from ``make crossings`` (``signoff run crossings/ctb_crossings.toml -j 2``)
-run on 25 December 2026 with the output stage that gives the 60 degree phase margin. The
-run ended in SIGNOFF PASS, and every row was met at every crossing.
+run on 25 December 2026 with the earlier output stage (Cc2 and Rz from OUT to N), before
+the gain margin row existed. That run ended in SIGNOFF PASS, and every row was met at
+every crossing. It has not been repeated on the schematic with the present output stage.
 
 ==================  ===========  ==========  ==========  ===============  ===============  ===========
 Corner              Function     Pre-trim    Pre-trim    Phase margin     DAC step         DAC range
@@ -61,38 +62,40 @@ at typical only, so the two figures above it are recorded and gate nothing.
 Extracted core
 --------------
 
-The same configuration was run again with the input stage and the CMRR stage taken
-from their C-only extraction and the other three blocks as schematics (``signoff run
-crossings/ctb_crossings.toml``, 25 December 2026, 5.4 minutes on 8 cores). It ended in
-SIGNOFF PASS with every row met at every crossing.
+The configuration runs with the input stage and the CMRR stage taken from their C-only
+extraction and the other three blocks as schematics. The figures below are from ``make
+crossings`` on 25 December 2026 with the present output stage (Cc2 0.82 pF into the
+CMRR output cascode's source, Rz 5.6 kOhm with Cc1, the VCN bypass), 23 minutes on
+8 cores shared with a CI run. It ended in SIGNOFF FAIL on one row, the gain margin with
+10 pF at ``ff_hot_4v5``, and every other row was met at every crossing.
 
-==================  ===========  ==========  ==========  ===============  ===============  ===========
-Corner              Function     Pre-trim    Pre-trim    Phase margin     DAC step         DAC range
-                    (mV, worst)  p (mV)      n (mV)      ladder / 10 pF   p / n (mV)       p / n (mV)
-==================  ===========  ==========  ==========  ===============  ===============  ===========
-``sf``              0.140        0.0018      0.0016      63.6 / 69.2      0.488 / 0.489    15.12 / 15.16
-``fs``              0.263        0.0022      0.0017      62.6 / 69.6      0.474 / 0.481    14.69 / 14.91
-``ff_hot_4v5``      0.032        0.0019      0.0018      58.8 / 59.7      0.545 / 0.574    16.89 / 17.81
-``ss_cold_5v5``     0.080        0.0023      0.0017      67.6 / 75.6      0.430 / 0.411    13.32 / 12.74
-``ss_cold_low_rc``  0.092        0.0014      0.0013      59.3 / 56.2      0.426 / 0.415    13.21 / 12.86
-``ff_hot_high_rc``  0.098        0.0029      0.0022      67.8 / 79.1      0.550 / 0.570    17.03 / 17.65
-==================  ===========  ==========  ==========  ===============  ===============  ===========
+==================  ===========  ==========  ==========  ===============  ===============  ===============  ===========
+Corner              Function     Pre-trim    Pre-trim    Phase margin     Gain margin      DAC step         DAC range
+                    (mV, worst)  p (mV)      n (mV)      ladder / 10 pF   ladder / 10 pF   p / n (mV)       p / n (mV)
+==================  ===========  ==========  ==========  ===============  ===============  ===============  ===========
+``sf``              0.183        0.0017      0.0016      82.6 / 87.6      16.5 / 12.0      0.488 / 0.488    15.12 / 15.14
+``fs``              0.254        0.0020      0.0017      84.5 / 88.9      16.7 / 12.5      0.474 / 0.481    14.69 / 14.90
+``ff_hot_4v5``      -0.035       0.0019      0.0019      76.1 / 84.4      13.0 / 9.3       0.545 / 0.574    16.89 / 17.79
+``ss_cold_5v5``     -0.082       0.0020      0.0016      87.0 / 90.1      18.3 / 13.9      0.430 / 0.411    13.32 / 12.73
+``ss_cold_low_rc``  -0.090       0.0013      0.0013      79.7 / 84.5      15.3 / 10.9      0.426 / 0.415    13.21 / 12.86
+``ff_hot_high_rc``  -0.098       0.0029      0.0023      84.7 / 90.5      15.6 / 12.9      0.550 / 0.568    17.03 / 17.61
+==================  ===========  ==========  ==========  ===============  ===============  ===============  ===========
 
-The extraction takes one to two degrees of phase margin and leaves the DC figures
-where they were. The smallest DAC step between neighbouring codes was 0.978 of the
-mean, and the quiescent current figures equal those of the schematic run to 0.1 uA.
-No dac run fell back to a transient operating point here, although every sweep point
-still needed dynamic gmin stepping.
+The gain margin is the project's own row of 10 dB, and 9.3 dB at ff, 4.5 V, 85 C with
+10 pF (19 levels below 10 dB) stands in the pending list. The phase margins are 20 to
+30 degrees higher than with the earlier output stage. The smallest DAC step between
+neighbouring codes was 0.978 of the mean. The quiescent current with both codes at full
+scale was 24.3 uA (``sf``), 22.3 uA (``fs``), 23.5 uA (``ff_hot_4v5``), 23.4 uA
+(``ss_cold_5v5``), 20.6 uA (``ss_cold_low_rc``) and 26.8 uA (``ff_hot_high_rc``), as
+before within 0.1 uA.
 
 What to watch
 -------------
 
-The thinnest phase margin is 57.6 degrees on the schematic and 56.2 degrees on the
-extracted core, with 10 pF at ss, 4.5 V, -20 C with low R and C. The sign-off corner
-ss_cold, with high R and C, gives 75.9 degrees with the same load (``signoff sim
-signoff/cooltrimbuffer.toml stability --schematic``, schematic), so the passives move it
-more than the supply does. The thinnest DAC range is 12.74 mV for the n DAC at ss, 5.5
-V, -20 C, 0.24 mV above its row.
+The thinnest figure is the gain margin with 10 pF at ff, 4.5 V, 85 C, 0.7 dB under the
+project's row, while the sign-off corner ff_hot (5.5 V) holds 10.7 dB. Its cause at the
+lower supply has not been analysed yet. The thinnest DAC range is 12.73 mV for the n DAC
+at ss, 5.5 V, -20 C, 0.23 mV above its row.
 
 In the schematic run the dac deck needed ngspice's transient fallback at four codes at
 ss, 5.5 V, -20 C, and in the extracted run at none. The deck's check on the current

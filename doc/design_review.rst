@@ -300,7 +300,8 @@ that review (the model, the datasheet and the CI time) are still open.
        compensation into the cascode source).
      - gain_margin at every corner, both loads and every level of the stability
        bench; the stretch peaking row; pytest of the measurement on three-pole loops
-       with known margins, one of them negative
+       with known margins, one of them negative; crossing_gain_margin in ``make crossings``,
+       9.3 dB at ff, 4.5 V, 85 C and open in the pending list
    * - T14
      - core_pretrim_offset ran at tt only, because the row named no corners.
      - minor
