@@ -2,14 +2,17 @@
 .subckt ctb_output_stage VDD VSS N NC X1 OUT VBP VBN
 
 * output pair
-xmop OUT P VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=121 ps=121 $ about 8.4 uA at tt, close to weak inversion for gm3
-xmon OUT N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.6 ps=60.6 $ about 8.4 uA at tt, close to weak inversion for gm3
+xmop OUT P VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=121 ps=121 $ about 8.8 uA at tt, close to weak inversion for gm3
+xmon OUT N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.6 ps=60.6 $ about 8.8 uA at tt, close to weak inversion for gm3
 
 * control source and sink
-* xmsn draws from NC, so the floating pair's 0.5 uA also runs through the CMRR output
-* cascode and raises its gm_c by two thirds at no supply cost.
-xmsp P VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=8 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ 0.5 uA
-xmsn NC VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
+* xmsn draws from NC, so the floating pair's current also runs through the CMRR output
+* cascode and more than doubles its gm_c. At 0.5 uA the NC pole sat near 3.5 MHz and xmfp
+* starved while OUT slewed up into 10 pF, and the inner loop rang at 9 to 15 MHz.
+xmspa P VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=8 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ two bias units, 1 uA
+xmspb P VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=8 ad=0.64 as=0.64 pd=4.98 ps=4.98
+xmsna NC VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two VBN units, 1 uA
+xmsnb NC VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * floating pair
 * xmfn sits in its own p-well on N (deep n-well). It carries about 4.2 V drain to source, and at
@@ -20,19 +23,19 @@ xmfp N VGP P VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 xmfn P VGN N N sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 0.25 uA
 
 * PMOS bias stack
-xms1 S1 S1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=17 l=0.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ sets the output pair near 9 uA, sized from simulation
+xms1 S1 S1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ holds the output pair near 9 uA against the larger control current, sized from simulation
 xms2 VGP VGP S1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xmfp
 xms3 VGP VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
 
 * NMOS bias stack
-xms4 S2 S2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8.6 l=0.5 ad=2.494 as=2.494 pd=17.78 ps=17.78 $ NMOS side of the same loop
+xms4 S2 S2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.4 l=0.5 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ NMOS side of the same loop
 xms5 VGN VGN S2 S2 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xmfn, body on its source as well
 xms6 VGN VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=8 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ 0.5 uA
 
 * compensation
 * Cc2 returns into the source of the CMRR output cascode, so N carries no Miller capacitor.
 * The nulling resistor sits with Cc1, because in series with Cc2 it only cost gain margin.
-xrz OUT Z VSS sky130_fd_pr__res_high_po w=0.35 l=5 $ Rz about 5.6 kOhm, zero near 8 MHz
+xrz OUT Z VSS sky130_fd_pr__res_high_po w=0.35 l=5 $ Rz about 5.6 kOhm, zero near 8 MHz; 7.8 kOhm cost gain margin
 xcc1 Z X1 sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ Cc1 3.55 pF, slew 0.56 V/us from I_T
-xcc2 OUT NC sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ Cc2 0.82 pF, loop through Cc1 closes near 1.5 MHz; 1.0 pF and more oscillated after steps once extracted
+xcc2 OUT NC sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ Cc2 0.9 pF for the gain margin at ff, 4.5 V, 85 C; 1.0 pF rings on rising edges at ss_cold
 .ends ctb_output_stage

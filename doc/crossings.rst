@@ -6,7 +6,7 @@ The sign-off corners pair each process with one supply and one temperature (ss w
 that the specification's ranges allow: the skewed processes at the trim conditions, each
 extreme process at the other end of the supply, and each extreme process with the
 passives of the opposite corner. They run once, outside CI, with no mismatch samples,
-on the five short benches (function, pretrim, dac, stability, supply).
+on the short benches (function, pretrim, dac, stability, supply) and the settle bench.
 
 The rows sit in ``crossings/ctb_crossings.toml``, outside ``signoff/``, so that CI does
 not pick them up. They carry the specification's corner limits where the specification
@@ -31,73 +31,67 @@ Corner                    Process  Supply  Temp.    R and C
 Results
 -------
 
-Every figure below is from schematic transistors with the estimated wire loads, no
-mismatch, from ``make crossings`` (``signoff run crossings/ctb_crossings.toml -j 2``)
-run on 25 December 2026 with the earlier output stage (Cc2 and Rz from OUT to N), before
-the gain margin row existed. That run ended in SIGNOFF PASS, and every row was met at
-every crossing. It has not been repeated on the schematic with the present output stage.
+Both runs below are of the present output stage (class-AB control current 1 uA, the CMRR
+output cascodes on VCS, Cc2 0.9 pF into NC, Rz 5.6 kOhm with Cc1), on 26 December 2026,
+with no mismatch. The schematic run is ``signoff sim crossings/ctb_crossings.toml function
+pretrim dac stability supply settle --schematic`` (every block from its schematic, with
+the estimated wire loads). The extracted run is ``make crossings`` (``signoff run
+crossings/ctb_crossings.toml``), with the input stage and the CMRR stage from their C-only
+extraction and the other blocks as schematics. It ended in SIGNOFF PASS, and the schematic
+run met every row as well, apart from the quiescent current, which is recorded only.
 
-==================  ===========  ==========  ==========  ===============  ===============  ===========
-Corner              Function     Pre-trim    Pre-trim    Phase margin     DAC step         DAC range
-                    (mV, worst)  p (mV)      n (mV)      ladder / 10 pF   p / n (mV)       p / n (mV)
-==================  ===========  ==========  ==========  ===============  ===============  ===========
-``sf``              0.249        0.0018      0.0016      65.5 / 70.0      0.488 / 0.489    15.12 / 15.16
-``fs``              0.348        0.0022      0.0017      64.6 / 70.3      0.474 / 0.481    14.69 / 14.91
-``ff_hot_4v5``      0.062        0.0019      0.0018      60.8 / 60.3      0.545 / 0.574    16.89 / 17.81
-``ss_cold_5v5``     0.054        0.0023      0.0017      69.6 / 77.2      0.430 / 0.411    13.32 / 12.74
-``ss_cold_low_rc``  0.009        0.0014      0.0013      61.0 / 57.6      0.426 / 0.415    13.21 / 12.86
-``ff_hot_high_rc``  0.017        0.0029      0.0022      69.7 / 80.1      0.550 / 0.570    17.03 / 17.65
-==================  ===========  ==========  ==========  ===============  ===============  ===========
+Schematic:
+
+==================  ===========  =================  ===============  ===============  ===============  ===========  ===============  ===========
+Corner              Function     Pre-trim p / n     Phase margin     Gain margin      Settling         Ringing      DAC step         DAC range
+                    (mV, worst)  (mV)               ladder / 10 pF   ladder / 10 pF   ladder / 10 pF   ladder /     p / n (mV)       p / n (mV)
+                                                    (deg)            (dB)             (us)             10 pF (mV)
+==================  ===========  =================  ===============  ===============  ===============  ===========  ===============  ===========
+``sf``              0.233        0.0017 / 0.0016    85.9 / 88.8      19.0 / 15.3      3.27 / 3.28      2.1 / 2.8    0.488 / 0.488    15.12 / 15.14
+``fs``              0.352        0.0016 / 0.0016    86.4 / 89.3      19.1 / 15.6      3.53 / 3.54      1.9 / 2.5    0.474 / 0.481    14.69 / 14.90
+``ff_hot_4v5``      0.063        0.0018 / 0.0018    83.2 / 87.3      17.2 / 13.7      3.20 / 3.21      2.4 / 3.1    0.545 / 0.574    16.89 / 17.79
+``ss_cold_5v5``     0.058        0.0017 / 0.0014    88.5 / 90.6      20.7 / 17.2      3.61 / 3.61      1.7 / 2.1    0.430 / 0.411    13.32 / 12.73
+``ss_cold_low_rc``  0.008        0.0009 / 0.0012    82.4 / 85.7      17.7 / 13.9      2.94 / 2.94      2.3 / 2.9    0.426 / 0.415    13.21 / 12.86
+``ff_hot_high_rc``  0.017        0.0033 / 0.0024    89.5 / 92.1      20.1 / 17.0      3.94 / 3.95      1.9 / 2.2    0.550 / 0.569    17.03 / 17.61
+==================  ===========  =================  ===============  ===============  ===============  ===========  ===============  ===========
+
+Extracted core:
+
+==================  ===========  =================  ===============  ===============  ===============  ===========  ===============  ===========
+Corner              Function     Pre-trim p / n     Phase margin     Gain margin      Settling         Ringing      DAC step         DAC range
+                    (mV, worst)  (mV)               ladder / 10 pF   ladder / 10 pF   ladder / 10 pF   ladder /     p / n (mV)       p / n (mV)
+                                                    (deg)            (dB)             (us)             10 pF (mV)
+==================  ===========  =================  ===============  ===============  ===============  ===========  ===============  ===========
+``sf``              0.147        0.0017 / 0.0016    83.2 / 86.6      17.6 / 14.5      3.29 / 3.29      2.0 / 3.3    0.488 / 0.488    15.12 / 15.14
+``fs``              0.264        0.0016 / 0.0016    84.0 / 87.4      17.7 / 14.8      3.55 / 3.55      1.8 / 4.3    0.474 / 0.481    14.69 / 14.90
+``ff_hot_4v5``      -0.032       0.0018 / 0.0018    80.5 / 85.3      15.9 / 12.7      3.21 / 3.22      2.2 / 4.9    0.545 / 0.574    16.89 / 17.79
+``ss_cold_5v5``     -0.082       0.0017 / 0.0014    86.2 / 88.6      19.4 / 16.5      3.63 / 3.63      1.6 / 4.1    0.430 / 0.411    13.32 / 12.73
+``ss_cold_low_rc``  -0.090       0.0009 / 0.0012    79.6 / 83.4      16.3 / 13.1      2.96 / 2.96      2.2 / 5.4    0.426 / 0.415    13.21 / 12.86
+``ff_hot_high_rc``  -0.097       0.0033 / 0.0024    87.3 / 90.4      19.0 / 16.2      3.96 / 3.96      1.8 / 2.4    0.550 / 0.568    17.03 / 17.61
+==================  ===========  =================  ===============  ===============  ===============  ===========  ===============  ===========
 
 The limits are 2.5 mV for the function, 12 mV for the pre-trim offsets, 50 degrees for
-the phase margin, 0.38 to 0.60 mV for the DAC step and 12.5 mV for the DAC range. The
-smallest DAC step between neighbouring codes was 0.978 of the mean (``ff_hot_high_rc``)
-against 0.5.
+the phase margin, the project's 10 dB for the gain margin, 5 us for the settling, the
+project's 10 mV for the ringing (every 1 V and full-swing edge), 0.38 to 0.60 mV for the
+DAC step and 12.5 mV for the DAC range. The smallest DAC step between neighbouring codes
+was 0.977 of the mean in both runs, against 0.5. The gain margin with 10 pF at ff,
+4.5 V, 85 C, which read 9.3 dB with the earlier output stage, now reads 12.7 dB
+extracted.
 
-The quiescent current with both codes at full scale was 24.3 uA (``sf``), 22.3 uA
-(``fs``), 23.5 uA (``ff_hot_4v5``), 23.4 uA (``ss_cold_5v5``), 20.6 uA
-(``ss_cold_low_rc``) and 26.8 uA (``ff_hot_high_rc``). The specification's 24 uA holds
-at typical only, so the two figures above it are recorded and gate nothing.
-
-Extracted core
---------------
-
-The configuration runs with the input stage and the CMRR stage taken from their C-only
-extraction and the other three blocks as schematics. The figures below are from ``make
-crossings`` on 25 December 2026 with the present output stage (Cc2 0.82 pF into the
-CMRR output cascode's source, Rz 5.6 kOhm with Cc1, the VCN bypass), 23 minutes on
-8 cores shared with a CI run. It ended in SIGNOFF FAIL on one row, the gain margin with
-10 pF at ``ff_hot_4v5``, and every other row was met at every crossing.
-
-==================  ===========  ==========  ==========  ===============  ===============  ===============  ===========
-Corner              Function     Pre-trim    Pre-trim    Phase margin     Gain margin      DAC step         DAC range
-                    (mV, worst)  p (mV)      n (mV)      ladder / 10 pF   ladder / 10 pF   p / n (mV)       p / n (mV)
-==================  ===========  ==========  ==========  ===============  ===============  ===============  ===========
-``sf``              0.183        0.0017      0.0016      82.6 / 87.6      16.5 / 12.0      0.488 / 0.488    15.12 / 15.14
-``fs``              0.254        0.0020      0.0017      84.5 / 88.9      16.7 / 12.5      0.474 / 0.481    14.69 / 14.90
-``ff_hot_4v5``      -0.035       0.0019      0.0019      76.1 / 84.4      13.0 / 9.3       0.545 / 0.574    16.89 / 17.79
-``ss_cold_5v5``     -0.082       0.0020      0.0016      87.0 / 90.1      18.3 / 13.9      0.430 / 0.411    13.32 / 12.73
-``ss_cold_low_rc``  -0.090       0.0013      0.0013      79.7 / 84.5      15.3 / 10.9      0.426 / 0.415    13.21 / 12.86
-``ff_hot_high_rc``  -0.098       0.0029      0.0023      84.7 / 90.5      15.6 / 12.9      0.550 / 0.568    17.03 / 17.61
-==================  ===========  ==========  ==========  ===============  ===============  ===============  ===========
-
-The gain margin is the project's own row of 10 dB, and 9.3 dB at ff, 4.5 V, 85 C with
-10 pF (19 levels below 10 dB) stands in the pending list. The phase margins are 20 to
-30 degrees higher than with the earlier output stage. The smallest DAC step between
-neighbouring codes was 0.978 of the mean. The quiescent current with both codes at full
-scale was 24.3 uA (``sf``), 22.3 uA (``fs``), 23.5 uA (``ff_hot_4v5``), 23.4 uA
-(``ss_cold_5v5``), 20.6 uA (``ss_cold_low_rc``) and 26.8 uA (``ff_hot_high_rc``), as
-before within 0.1 uA.
+The quiescent current with both codes at full scale was 26.6 uA (``sf``), 24.7 uA
+(``fs``), 25.6 uA (``ff_hot_4v5``), 26.1 uA (``ss_cold_5v5``), 22.9 uA
+(``ss_cold_low_rc``) and 29.3 uA (``ff_hot_high_rc``) in both runs. The specification's
+24 uA holds at typical only, so these figures gate nothing.
 
 What to watch
 -------------
 
-The thinnest figure is the gain margin with 10 pF at ff, 4.5 V, 85 C, 0.7 dB under the
-project's row, while the sign-off corner ff_hot (5.5 V) holds 10.7 dB. Its cause at the
-lower supply has not been analysed yet. The thinnest DAC range is 12.73 mV for the n DAC
-at ss, 5.5 V, -20 C, 0.23 mV above its row.
+The thinnest figures are the DAC range of the n DAC at ss, 5.5 V, -20 C (12.73 mV,
+0.23 mV above its row) and the settling at ff_hot with high R and C (3.96 us). The
+stability bench's return ratio at N also runs at these corners, but no row reads it here.
 
-In the schematic run the dac deck needed ngspice's transient fallback at four codes at
-ss, 5.5 V, -20 C, and in the extracted run at none. The deck's check on the current
-through the input resistor held at every code, so the figures are settled operating
-points. The cause is not found yet and stands in the pending list.
+In the schematic run the dac deck needed ngspice's transient fallback at two codes at
+ss, 5.5 V, -20 C and at one at ff, 5.5 V, 85 C with high R and C, and in the extracted run
+at none. The deck's check on the current through the input resistor held at every code,
+so the figures are settled operating points. The cause is not found yet and stands in the
+pending list.

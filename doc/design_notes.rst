@@ -458,3 +458,137 @@ stamps a write time into every GDS, so the layout pictures are drawn from
 ``build/layout`` only after each drawn layer matches the run's copy in polygon count and
 area. The settle deck also moves its input between steps (for example 0.2 V to 1.78 V),
 and those moves are not measured, so the plot keeps only the 1 V edges.
+
+Ringing while slewing
+---------------------
+
+The settling row passed while the buffer rang. Zoomed to their first microseconds, the
+rising edges of the settle bench with 10 pF oscillated at 9 to 15 MHz as OUT slewed,
+about 100 mV peak to peak on the step from 0.21 V to 1.21 V at ss_cold, and the ring
+died before OUT entered the 0.2 % band. The settle bench now runs at 5 ns and adds
+full-swing steps (0.2 V to VDD-0.2 V, and 0.2 V to 0.3 V past VSW, up and down, 20 us
+each). For each of its ten edges it prints ``ringing_mv``, OUT less its centred 80 ns
+running mean from 0.3 us after the edge until OUT covers 90 % of the step, taken as rms
+times 2 sqrt 2, and ``overshoot_pct``. A sustained ring then reads its peak-to-peak and a
+kink at the start or end of a slew a few mV. The window opens late because the wrong-way
+kick in the first 50 ns is feedthrough of the bench's 20 ns source edge. The lines live
+in ``benches/ringing.inc``, and ``tests/test_ringing.py`` runs them on records with a known
+answer.
+
+On the circuit as it stood the ringing row failed with 10 pF at ss_cold (33, 32 and
+60 mV on the rising 1 V edges, 457 mV on the full-swing rise) and at tt (up to 34 mV),
+while ff_hot read 3.7 mV at worst, every falling edge 3.6 mV or less and every edge with
+the ladder 2.7 mV or less (``signoff sim signoff/cooltrimbuffer.toml settle`` at each
+corner, extracted core). Overshoot after the 90 % point stayed under 0.2 %. Note that the
+figure is an rms over the whole window, so a burst confined to the start of a long slew
+reads low (178 mV peak to peak in the first 0.3 us of the full-swing rise at tt read
+29 mV). The zoomed waveforms of the final design show no such burst.
+
+Full-swing steps take 9.1 to 11.7 us to settle, against the 10 us of the stretch row,
+because a 4.1 V step slews at I_T / Cc1 for most of that time.
+
+Return ratio at N
+-----------------
+
+The break at INN cannot see the loop that rings, because the Cc2 path through NC and
+xmc8 stays closed behind it. The stability bench therefore also breaks the loop on N with
+two injections (Tian's method, in Middlebrook's form), between the CMRR stage's output
+and the output stage's input, where the outer loop and both compensation paths open at
+once. ``ctb_buffer.spice`` holds the blocks in ``ctb_buffer_blocks`` with NX and N on
+separate pins, and ``ctb_buffer`` ties them. The nets that benches probe are pins too,
+so the trim fixture's sweeps came out identical to nine digits on two mismatch samples at
+tt before and after the split (``signoff sim signoff/cooltrimbuffer.toml pretrim trim
+--corner tt --samples 2``, extracted core).
+
+With N open, the input stage and Cc1 close a positive loop through OUT, so the return
+ratio at N has two right-half-plane poles and its phase climbs to about +270 degrees
+before it crosses unity near 10 MHz. The phase is shifted by whole turns to put that
+crossing between -360 and 0 degrees, and ``tests/test_tian.py`` shows on a test loop with
+two such poles that the margin's sign then follows the closed loop's stability.
+
+The margins are read at rest and in operating points that stand for the middle of a
+rising and a falling 1 V step at 0.7 V, VSW and VDD-0.7 V. In these, DC sources draw the
+load's and Cc1's currents from OUT and carry Cc2's into NC, at the slew rate and load
+current of a 5 ns transient of that step. At ss_cold with 10 pF such a state matched the
+transient mid-slew within a few percent (xmop 8.91 against 8.98 uA, N 0.851 against
+0.849 V, decks run while designing, extracted core). The state keeps the input pairs
+linear, with their full transconductance, so the outer path adds phase lag that a real
+slew does not have.
+
+On the circuit as it stood (``signoff sim signoff/cooltrimbuffer.toml stability`` at the
+three corners, extracted core) the rising state at VDD-0.7 V with 10 pF read -6.3
+degrees at tt and -9.2 degrees and -5.3 dB at ss_cold, and a 10 ns current pulse into N
+in that state at tt grew into a 68 mV limit cycle. At rest the margin with 10 pF was
+only 14 to 36 degrees, and with the ladder the rising states read 19 to 28 degrees near
+30 MHz, although no edge of the settle bench excites that pair. The bench took about
+90 to 100 s of CPU a run instead of 57 to 68 s, mostly in cold operating points before
+each ac run.
+
+Output stage that slews without ringing
+---------------------------------------
+
+The loop that rings runs from OUT to N through Cc2, NC and the CMRR output cascode xmc8,
+and through Rz, Cc1, X1 and the CMRR pair, with N and OUT acting as two integrators. With
+0.5 uA of class-AB control current the NC pole, gm_c / (2 pi (Cc2 + C_NC)), sat near
+3.5 MHz, and while OUT slewed up the floating PMOS xmfp starved, which lowered the P pole
+as well. The attempts below were scratch runs of ``signoff sim`` on copies of the design
+(settle bench with 10 pF at tt, ss_cold and ff_hot, stability bench with 10 pF at ff_hot,
+extracted core, other blocks as schematics). The ringing figures of the first five come
+from the definition above applied to the 10 ns records of the earlier settle bench.
+
+* Control current 0.8 uA: ringing fell from 64 to 24 mV at worst, but the output pair
+  dropped from 9.5 to 6.8 uA at tt, because the floating pair takes more of the
+  translinear loop's voltage, and the gain margin at ff_hot fell to 7.9 dB.
+* The same with the stack diodes xms1 and xms4 narrowed to bring the output pair back to
+  8.8 uA: 19 mV on the 3.3 V to 4.3 V edge at ss_cold, 9.9 dB.
+* 1.0 uA: 5.5 mV, 9.8 dB. Cc2 at 1.0 pF with it gave 11.5 dB but 20 mV at ss_cold,
+  and Rz at 7.8 kOhm cost gain margin (9.7 dB).
+* 1.2 uA with Cc2 0.9 pF: 3.7 mV and 11.2 dB. But with OUT at 4.0 V while slewing up
+  at ff_hot, xmc8 kept only 0.09 V from drain to source (N 0.55 V, NC 0.46 V), under
+  its saturation voltage.
+* The CMRR output cascodes on their own bias VCS, 0.2 V below VCN: N - NC became 0.21 V
+  there, and the gain margin at ff_hot rose to 12.9 dB, because a saturated cascode
+  isolates N again. The bypass capacitor moved with them from VCN to VCS.
+
+A reading of that fix before it was built (design review, W1 to W7) asked for the
+control devices as whole units, which moved X1 away from M1 by 19 mV as drawn, and warned
+that the noise would rise with the control current. The design takes two bias units on
+each side, 1.0 uA, with xms1 at 9 um and xms4 at 5 um for about 8.3 uA in the output
+pair at tt. In the scratch runs of that design the ringing read 6.6 mV at worst (ss_cold,
+10 pF, the 1 V rise near the top rail), the gain margin 12.6 dB at ff_hot and 11.2 dB at
+ff, 4.5 V, 85 C, the settling 3.77 us, the noise 114 uVrms at ff_hot and the supply
+current 23.0 uA at tt (schematic transistors with the extracted core). The sign-off run
+in the README gives the figures of record.
+
+Inner margins still short
+-------------------------
+
+The same design reads the return ratio at N at 12 to 35 degrees with 10 pF in most
+states, and at 1 to 4 degrees in the rising state at VDD-0.7 V. The ladder's rising states
+read 22 to 36 degrees, its other states 69 degrees or more (``signoff sim
+signoff/cooltrimbuffer.toml stability`` at the three corners, extracted core). The settle bench shows no ring in any of
+them, which the linear input pairs of the DC state partly explain, but the rows hold
+45 degrees and 6 dB and stay in the pending list. Scratch runs of the stability bench's
+states (10 pF, 0.7 V and VDD-0.7 V, at rest and rising, three corners) show where the
+margin is:
+
+* 1.5 uA of control current lifts the rest states to 35 to 38 degrees and the high
+  rising state to 6 to 10 degrees, but the noise reached 124.6 uVrms and the gain margin
+  at ff, 4.5 V, 85 C 9.0 dB.
+* Cc2 at 0.6 or 0.45 pF with 1.5 uA lifts the worst state to 16 and 21 degrees but
+  takes the outer gain margin at ff_hot to 6.5 and 4.2 dB.
+* Rz from 3.4 to 9 kOhm changes nothing, so the path through X1 is not what limits.
+* A direct 0.5 pF from OUT to the CMRR side of N lifts most states above 40 degrees and
+  every ladder state above 60, but leaves the high rising state at 10 degrees and costs
+  the outer loop (7.8 dB at ff_hot, 128 uVrms).
+* An ideal amplifier of gain 10 from NC to the gate of xmc8 (schematic copy, a bench
+  element, not a circuit) lifts the rest states with 10 pF to 60 to 65 degrees, and
+  with Cc2 at 0.6 pF every checked state (10 pF, 0.7 V and VDD-0.7 V, at rest and
+  rising) to 45 degrees or more. With a single pole at 25 MHz and a gain of 4 it reads
+  22 degrees at rest, and with a gain of 10 and a pole at 10 MHz the loop oscillates.
+
+So the remaining step is a booster on the CMRR output cascode with a gain near 10 well
+beyond 50 MHz. An NMOS booster with its gate on NC cannot work here, because its own VGS
+would set NC above N at ss_cold, and a PMOS booster needs a low-impedance node near
+1.2 V for its source. The high rising state also depends on xmfp, which starves near the
+top rail because the output NMOS's drain-induced barrier lowering pulls N down there.

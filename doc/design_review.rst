@@ -334,3 +334,125 @@ that review (the model, the datasheet and the CI time) are still open.
        unity crossing (design notes).
      - gain_margin; the stability bench's sign check at DC, shown failing on a copy
        with the loop's sign flipped
+
+Review of the compensation rework
+---------------------------------
+
+The reworked output stage and the redrawn core were read at their landing, with the settle
+bench run at tt and ss_cold on the extracted core and the schematic, a held-out set of
+full-swing and crossover steps at three corners, and the stability bench at ff, 4.5 V,
+85 C. The U-findings come from those runs. One reader then worked the slewing state
+through the circuit by reading (V-findings), and a third reading of the output-stage fix
+before it was built gave the W-findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 28 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - U1
+     - OUT rang at 9 to 15 MHz while it slewed upward into 10 pF, about 100 mV peak
+       to peak on 0.21 V to 1.21 V at ss_cold and 0.7 V on a step to 2.71 V. It died
+       before the 0.2 % band, so the settling row passed and no row saw it.
+     - serious
+     - Class-AB control current from 0.5 to 1.0 uA, which also flows through the CMRR
+       output cascode, the cascode on its own bias VCS, Cc2 0.9 pF (design notes).
+     - ringing, on every edge of the settle bench with both loads at every corner
+   * - U2
+     - The crossings ran no settle bench.
+     - minor
+     - The crossings run it with a settling and a ringing row.
+     - crossing_settling, crossing_ringing in ``make crossings``
+   * - U3
+     - crossing_gain_margin read 9.31 dB with 10 pF at ff, 4.5 V, 85 C.
+     - minor
+     - The same rework. The cascode's own bias gave most of it back.
+     - crossing_gain_margin in ``make crossings``
+   * - U4
+     - The schematic half of the crossings record was the earlier output stage's.
+     - minor
+     - Rerun on the schematic and the extracted core.
+     - ``doc/crossings.rst``
+   * - U5
+     - At ff_hot xmc8 kept 0.12 to 0.21 V from drain to source, and under 0.1 V with
+       OUT high while slewing up.
+     - minor
+     - NC now sits about 0.2 V lower, from the VCS line, so xmc8 keeps 0.2 V or more
+       at ff_hot and the CMRR mirror keeps about 0.1 V above its saturation voltage
+       at ss_cold.
+     - cascode_vds_v, printed by the stability bench in every state
+   * - V1
+     - A break at X1 alone cannot see the loop that rings, because the Cc2 path stays
+       closed behind it.
+     - serious
+     - Two-injection break on N between the CMRR stage and the output stage.
+     - inner_phase_margin, inner_gain_margin; pytest on bilateral and right-half-plane
+       test loops
+   * - V2
+     - Margins taken at rest do not describe the slewing state.
+     - serious
+     - Operating points with DC sources for the load's, Cc1's and Cc2's currents at the
+       slew rate and load current of a transient of each step.
+     - the same rows, rising and falling states at three levels
+   * - V3
+     - The plan did not name the loop or the knob.
+     - serious
+     - The NC pole and the floating PMOS's current are the knobs. More control current
+       raises both, and a smaller Cc2 trades the outer gain margin away.
+     - ringing; design notes
+   * - V4
+     - A bound on moves against the step's direction fails every design on the 20 ns
+       edge's feedthrough and misses a ring on a steep ramp.
+     - serious
+     - OUT less its 80 ns running mean, from 0.3 us after the edge, rms times 2 sqrt 2.
+     - ringing; pytest on a known ring, a decaying ring, a kink and a clean exponential
+   * - V5
+     - The budget cannot buy the fix through gm_c alone, and a smaller Cc2 costs the
+       outer gain margin at ff_hot.
+     - serious
+     - Confirmed: Cc2 0.6 pF gave 6.5 dB at ff_hot. The control current rose within
+       the budget (23.0 uA at tt, schematic run of the design).
+     - quiescent, gain_margin
+   * - W1
+     - The fix was first judged on the older settle bench, without full-swing edges.
+     - serious
+     - Rerun on the settle bench with its full-swing edges at three corners.
+     - ringing
+   * - W2
+     - The inner-loop margins of the fix were not measured, and the NC pole stays
+       below the inner crossing by hand.
+     - serious
+     - Measured: the return ratio at N still reads under 45 degrees in most states.
+       It stays in the pending list (design notes).
+     - inner_phase_margin, inner_gain_margin
+   * - W3
+     - More control current from the VBN chain raises the output noise.
+     - minor
+     - 1.0 uA rather than 1.3 uA; the noise stays under the stretch limit.
+     - noise
+   * - W4
+     - Control devices of 5.4 and 4.8 um sit in other width bins than their
+       references, which put 19 mV between X1 and M1.
+     - minor
+     - Two whole units each.
+     - the core's offset rows
+   * - W5
+     - NC rises with temperature while N falls, so xmc8's margin is thinnest at
+       ff_hot near VDD-0.2 V.
+     - minor
+     - cascode_vds_v is printed in every state of the stability bench.
+     - stability bench log
+   * - W6
+     - Skewed corners, the other supply end and the passives were not run on the fix.
+     - minor
+     - ``make crossings`` reruns them with the settle bench.
+     - ``doc/crossings.rst``
+   * - W7
+     - The new top-level nets VCS and NC had no estimated wire loads.
+     - minor
+     - 30 fF and 20 fF added.
+     - every bench

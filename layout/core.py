@@ -617,8 +617,8 @@ def cmrr_stage():
     xv = middle[2] + 1.6 + half_width(cascode + mirror, "n")
     # Partners are kept apart in these zones, so they do not change places, and the tracks
     # share the pair's grid, so the vias of the columns between the groups never crowd.
-    bottom, bottom_inner = sheet.group([Row(cascode[0], ["D1", "E1", "N", "VSS", "NC"], ["VCN"]),
-                                        Row(cascode[1], ["D1", "E1", "N", "VSS", "NC"], ["VCN"]),
+    bottom, bottom_inner = sheet.group([Row(cascode[0], ["D1", "E1", "N", "VSS", "NC"], ["VCS"]),
+                                        Row(cascode[1], ["D1", "E1", "N", "VSS", "NC"], ["VCS"]),
                                         Row(mirror[0], ["E1", "VSS", "NC"], ["VSS", "D1"]),
                                         Row(mirror[1], ["E1", "VSS", "NC"], ["VSS", "D1"])],
                                        xv, top[1] - 2.2 - 0.23, "VSS", "n")
@@ -629,14 +629,14 @@ def cmrr_stage():
         sheet.column(net, x, middle[1], middle[3], pin=net != "CS", rows=[xp])
     sheet.column("D1", middle[2] + 0.6, low, middle[3])
     sheet.column("N", middle[2] + 1.2, low, middle[3], pin=True)
-    for net, x in (("E1", 0.6), ("NC", 1.2), ("VCN", 1.8)):
+    for net, x in (("E1", 0.6), ("NC", 1.2), ("VCS", 1.8)):
         sheet.column(net, bottom[2] + x, low, bottom[3], pin=net != "E1")
     sheet.column("VSS", bottom[2] + 2.4, low, high, pin=True, lands=[corner(bottom_inner, "top right")], joins=False)
     sheet.column("CS", top[0] - 0.8, middle[1], high, lands=[(top[0] - 0.8, corner(middle_inner, "top left")[1])], rows=[xc])
     sheet.column("VDD", top[0] - 1.6, top[1], high, pin=True, lands=[corner(top_inner, "top left")], joins=False)
     sheet.column("VBP", top[0] - 2.4, top[1], high, pin=True)
     sheet.column("VCP", top[0] - 3.2, top[1], high, pin=True)
-    return sheet.save(["VDD", "VSS", "X1", "M1", "VBP", "VCP", "VCN", "N", "NC"])
+    return sheet.save(["VDD", "VSS", "X1", "M1", "VBP", "VCP", "VCS", "N", "NC"])
 
 
 def main():

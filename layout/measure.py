@@ -71,7 +71,7 @@ TABLE = {
               {"A": Member("p", "X1", "D1", "CS", 4), "B": Member("p", "M1", "N", "CS", 4)},
               [("pair", "A", "B")]),
         Array("cascodes", "VSS",
-              {"A": Member("n", "VCN", "D1", "E1", 2), "B": Member("n", "VCN", "N", "NC", 2)},
+              {"A": Member("n", "VCS", "D1", "E1", 2), "B": Member("n", "VCS", "N", "NC", 2)},
               [("cascodes", "A", "B")]),
         Array("mirror", "VSS",
               {"A": Member("n", "D1", "E1", "VSS", 2), "B": Member("n", "D1", "NC", "VSS", 2)},

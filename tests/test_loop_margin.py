@@ -1,16 +1,15 @@
 """The stability bench's margin and peaking lines, run on loops with known answers."""
 
 import math
-import re
 from pathlib import Path
 
 import pytest
 
-from ctb.ngspice import Session, SpiceError
+from ctb.ngspice import SpiceError
+from tests.echo import echoed
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 POLE_HZ = 1e3
-FIGURE = re.compile(r"^\s*(\w+) = (\S+)\s*$")
 
 
 def pole_loop(gain, poles, top_hz):
@@ -54,17 +53,7 @@ let closed = v(out)/v(in)
 
 
 def printed(tmp_path, deck):
-    """Every 'name = number' line that the deck echoes, and the whole output."""
-    session = Session(tmp_path / "ngspice.log")
-    start = len(session.lines)
-    session.load(deck)
-    lines = session.lines[start:]
-    figures = {}
-    for line in lines:
-        match = FIGURE.match(line)
-        if match:
-            figures.setdefault(match.group(1), []).append(float(match.group(2)))
-    return figures, lines
+    return echoed(tmp_path / "ngspice.log", deck)
 
 
 # A0 / (1 + s/w)^3 reaches -180 degrees at sqrt(3) w, where its gain is A0 / 8.

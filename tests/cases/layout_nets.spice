@@ -40,7 +40,7 @@ Cw13 FNL NS 5.1f
 Cw14 FNR NS 5.2f
 .ends ctb_input_stage
 
-.subckt ctb_cmrr_stage VDD VSS X1 M1 VBP VCP VCN N NC
+.subckt ctb_cmrr_stage VDD VSS X1 M1 VBP VCP VCS N NC
 Cw0 X1 VSS 1.5f
 Cw1 M1 VSS 1.4f
 Cw2 X1 D1 2.2f

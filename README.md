@@ -11,7 +11,7 @@ VDD-0.2 V.
 ```
             IBIAS 1 uA
                 |
-            ctb_bias ---- VBP VCP VBN VCN VSW to every block
+            ctb_bias ---- VBP VCP VBN VCN VCS VSW to every block
                 |
   INP --+--> ctb_input_stage --X1, M1--> ctb_cmrr_stage --N--> ctb_output_stage --+--> OUT
   INN --+    n and p pairs, one tail,    p pair compares X1    class-AB pair,      |
@@ -117,12 +117,28 @@ included.
 
 The crossings of the specification's ranges (skewed processes, each extreme process at the
 other end of the supply, passives against transistors) are run outside CI by `make
-crossings`. In their last run, on the extracted core with the present output stage, every
-row was met except the project's gain margin row with 10 pF at ff, 4.5 V, 85 C (9.3 dB
-against 10), and `doc/crossings.rst` gives the figures.
+crossings`. They now include the settle bench with its settling and ringing rows. In
+their last runs, on the schematic and on the extracted core with the present output
+stage, every row was met, and `doc/crossings.rst` gives the figures.
 
-Open items are listed in `signoff/pending`, which CI prints. They are the DAC deck's
-transient fallback at one crossing, the gain margin at that crossing, and the CI time.
+Open items are listed in `signoff/pending`, which CI prints. They are the margins of the
+return ratio at N (the rows inner_phase_margin and inner_gain_margin, with their three
+recorded attempts), the full-swing settling stretch row, the DAC deck's transient fallback
+at two crossings, and the CI time. The two inner-margin rows are specification rows of
+the project's configuration, so while they are open the buffer's configuration ends in
+SIGNOFF OPEN; the project's own keys do not open the verdict.
+
+## Loop checks
+
+The stability bench breaks the loop in two places. At INN a series source gives the
+outer loop's phase and gain margins at every 0.1 V and around the crossover. On N,
+between the CMRR stage and the output stage, a two-injection break (Tian's method) opens
+every loop at once, including the inner one through Cc2 and NC, and is read at rest and
+in DC states that stand for the middle of a rising and a falling 1 V step at 0.7 V, VSW
+and VDD-0.7 V. The settle bench prints the ringing of OUT on every edge, full-swing steps
+included, because a ring that lives only while OUT slews dies before the settling band.
+The top level holds the blocks in `ctb_buffer_blocks`, with the CMRR stage's output and
+the output stage's input on separate pins, and `ctb_buffer` ties them.
 
 ## Using it
 
@@ -138,8 +154,8 @@ make ramp     # the 1024-level ramp on the model, recorded in doc/ramp.rst
 ```
 
 `signoff` is a tool that the project needs on the path. Its last line is the verdict,
-and only SIGNOFF PASS is signed off. While the items in `signoff/pending` are open it
-ends with SIGNOFF OPEN. Before the sign-off, `make check` rebuilds the DAC netlist and the
+and only SIGNOFF PASS is signed off. While a specification row in `signoff/pending` is
+open and unmet it ends with SIGNOFF OPEN. Before the sign-off, `make check` rebuilds the DAC netlist and the
 layout from their generators and fails when a committed generated file differs from
 what its generator writes now. It fails on SIGNOFF FAIL or SIGNOFF ERROR of either
 configuration. The

@@ -43,7 +43,7 @@ each code pin driven through 1 kOhm from VSS or VDD.
 ```
             IBIAS 1 uA
                 |
-            ctb_bias ---- VBP VCP VBN VCN VSW to every block
+            ctb_bias ---- VBP VCP VBN VCN VCS VSW to every block
                 |
   INP --+--> ctb_input_stage --X1, M1--> ctb_cmrr_stage --N--> ctb_output_stage --+--> OUT
   INN --+    n and p pairs, one tail,    p pair compares X1    class-AB pair,      |
@@ -68,8 +68,10 @@ and drives the gate of the output NMOS. Because it holds X1 at the level of M1, 
 halves of the folded cascode see the same drain voltages at every input level and
 supply. The output stage is a push-pull pair with floating class-AB control, and
 nested Miller compensation. Cc1 (3.55 pF) with the nulling resistor Rz (5.6 kOhm) runs
-from OUT to X1. Cc2 (0.82 pF) runs from OUT into NC, the source of an NMOS cascode
-under N in the CMRR stage's mirror, so N itself carries no Miller capacitor.
+from OUT to X1. Cc2 (0.9 pF) runs from OUT into NC, the source of an NMOS cascode
+under N in the CMRR stage's mirror, so N itself carries no Miller capacitor. That
+cascode has its own gate bias (VCS) and also carries the 1 uA class-AB control current,
+which keeps the NC node fast enough that OUT does not ring while it slews.
 
 Each trim DAC injects a binary fraction of the tail current into the folding nodes,
 weighted by the same tail split as its own pair. So the p code acts where the p pair
