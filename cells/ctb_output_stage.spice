@@ -23,12 +23,12 @@ xmfp N VGP P VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 xmfn P VGN N N sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 0.25 uA
 
 * PMOS bias stack
-xms1 S1 S1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ holds the output pair near 9 uA against the larger control current, sized from simulation
+xms1 S1 S1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ holds the output pair near 9 uA against the larger control current, sized from simulation
 xms2 VGP VGP S1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xmfp
 xms3 VGP VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
 
 * NMOS bias stack
-xms4 S2 S2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.4 l=0.5 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ NMOS side of the same loop
+xms4 S2 S2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ NMOS side of the same loop
 xms5 VGN VGN S2 S2 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xmfn, body on its source as well
 xms6 VGN VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=8 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ 0.5 uA
 

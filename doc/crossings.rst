@@ -47,12 +47,12 @@ Corner              Function     Pre-trim p / n     Phase margin     Gain margin
                     (mV, worst)  (mV)               ladder / 10 pF   ladder / 10 pF   ladder / 10 pF   ladder /     p / n (mV)       p / n (mV)
                                                     (deg)            (dB)             (us)             10 pF (mV)
 ==================  ===========  =================  ===============  ===============  ===============  ===========  ===============  ===========
-``sf``              0.233        0.0017 / 0.0016    85.9 / 88.8      19.0 / 15.3      3.27 / 3.28      2.1 / 2.8    0.488 / 0.488    15.12 / 15.14
-``fs``              0.352        0.0016 / 0.0016    86.4 / 89.3      19.1 / 15.6      3.53 / 3.54      1.9 / 2.5    0.474 / 0.481    14.69 / 14.90
-``ff_hot_4v5``      0.063        0.0018 / 0.0018    83.2 / 87.3      17.2 / 13.7      3.20 / 3.21      2.4 / 3.1    0.545 / 0.574    16.89 / 17.79
-``ss_cold_5v5``     0.058        0.0017 / 0.0014    88.5 / 90.6      20.7 / 17.2      3.61 / 3.61      1.7 / 2.1    0.430 / 0.411    13.32 / 12.73
-``ss_cold_low_rc``  0.008        0.0009 / 0.0012    82.4 / 85.7      17.7 / 13.9      2.94 / 2.94      2.3 / 2.9    0.426 / 0.415    13.21 / 12.86
-``ff_hot_high_rc``  0.017        0.0033 / 0.0024    89.5 / 92.1      20.1 / 17.0      3.94 / 3.95      1.9 / 2.2    0.550 / 0.569    17.03 / 17.61
+``sf``              0.233        0.0017 / 0.0016    84.5 / 88.3      18.1 / 13.8      3.27 / 3.28      2.1 / 3.8    0.488 / 0.488    15.12 / 15.14
+``fs``              0.352        0.0016 / 0.0016    85.0 / 88.9      18.1 / 14.0      3.53 / 3.54      1.9 / 4.2    0.474 / 0.481    14.69 / 14.90
+``ff_hot_4v5``      0.063        0.0017 / 0.0018    81.2 / 86.6      16.2 / 12.1      3.20 / 3.21      2.4 / 3.5    0.545 / 0.574    16.89 / 17.79
+``ss_cold_5v5``     0.058        0.0016 / 0.0014    87.5 / 90.2      19.7 / 15.5      3.61 / 3.61      1.7 / 3.0    0.430 / 0.411    13.32 / 12.73
+``ss_cold_low_rc``  0.008        0.0009 / 0.0012    80.5 / 84.9      16.6 / 12.0      2.94 / 2.94      2.3 / 3.3    0.426 / 0.415    13.21 / 12.86
+``ff_hot_high_rc``  0.017        0.0032 / 0.0024    88.4 / 91.8      19.0 / 15.6      3.94 / 3.95      2.1 / 2.6    0.550 / 0.568    17.03 / 17.61
 ==================  ===========  =================  ===============  ===============  ===============  ===========  ===============  ===========
 
 Extracted core:
@@ -62,12 +62,12 @@ Corner              Function     Pre-trim p / n     Phase margin     Gain margin
                     (mV, worst)  (mV)               ladder / 10 pF   ladder / 10 pF   ladder / 10 pF   ladder /     p / n (mV)       p / n (mV)
                                                     (deg)            (dB)             (us)             10 pF (mV)
 ==================  ===========  =================  ===============  ===============  ===============  ===========  ===============  ===========
-``sf``              0.147        0.0017 / 0.0016    83.2 / 86.6      17.6 / 14.5      3.29 / 3.29      2.0 / 3.3    0.488 / 0.488    15.12 / 15.14
-``fs``              0.264        0.0016 / 0.0016    84.0 / 87.4      17.7 / 14.8      3.55 / 3.55      1.8 / 4.3    0.474 / 0.481    14.69 / 14.90
-``ff_hot_4v5``      -0.032       0.0018 / 0.0018    80.5 / 85.3      15.9 / 12.7      3.21 / 3.22      2.2 / 4.9    0.545 / 0.574    16.89 / 17.79
-``ss_cold_5v5``     -0.082       0.0017 / 0.0014    86.2 / 88.6      19.4 / 16.5      3.63 / 3.63      1.6 / 4.1    0.430 / 0.411    13.32 / 12.73
-``ss_cold_low_rc``  -0.090       0.0009 / 0.0012    79.6 / 83.4      16.3 / 13.1      2.96 / 2.96      2.2 / 5.4    0.426 / 0.415    13.21 / 12.86
-``ff_hot_high_rc``  -0.097       0.0033 / 0.0024    87.3 / 90.4      19.0 / 16.2      3.96 / 3.96      1.8 / 2.4    0.550 / 0.568    17.03 / 17.61
+``sf``              0.146        0.0017 / 0.0016    81.4 / 85.9      16.7 / 12.9      3.28 / 3.29      2.0 / 4.5    0.488 / 0.488    15.12 / 15.14
+``fs``              0.264        0.0016 / 0.0016    82.3 / 86.8      16.7 / 13.1      3.55 / 3.56      1.8 / 6.2    0.474 / 0.481    14.69 / 14.90
+``ff_hot_4v5``      -0.032       0.0017 / 0.0018    78.1 / 84.3      15.0 / 11.1      3.21 / 3.22      2.2 / 4.2    0.545 / 0.574    16.89 / 17.79
+``ss_cold_5v5``     -0.082       0.0016 / 0.0014    84.8 / 88.0      18.3 / 14.8      3.62 / 3.63      1.6 / 5.3    0.430 / 0.411    13.32 / 12.73
+``ss_cold_low_rc``  -0.090       0.0009 / 0.0012    77.2 / 82.2      15.2 / 11.1      2.96 / 2.96      2.2 / 5.2    0.426 / 0.415    13.21 / 12.86
+``ff_hot_high_rc``  -0.097       0.0032 / 0.0024    85.9 / 89.9      18.0 / 14.7      3.95 / 3.96      1.8 / 3.3    0.550 / 0.568    17.03 / 17.61
 ==================  ===========  =================  ===============  ===============  ===============  ===========  ===============  ===========
 
 The limits are 2.5 mV for the function, 12 mV for the pre-trim offsets, 50 degrees for
@@ -75,23 +75,24 @@ the phase margin, the project's 10 dB for the gain margin, 5 us for the settling
 project's 10 mV for the ringing (every 1 V and full-swing edge), 0.38 to 0.60 mV for the
 DAC step and 12.5 mV for the DAC range. The smallest DAC step between neighbouring codes
 was 0.977 of the mean in both runs, against 0.5. The gain margin with 10 pF at ff,
-4.5 V, 85 C, which read 9.3 dB with the earlier output stage, now reads 12.7 dB
+4.5 V, 85 C, which read 9.3 dB with the earlier output stage, now reads 11.1 dB
 extracted.
 
-The quiescent current with both codes at full scale was 26.6 uA (``sf``), 24.7 uA
-(``fs``), 25.6 uA (``ff_hot_4v5``), 26.1 uA (``ss_cold_5v5``), 22.9 uA
-(``ss_cold_low_rc``) and 29.3 uA (``ff_hot_high_rc``) in both runs. The specification's
+The quiescent current with both codes at full scale was 24.0 uA (``sf``), 22.1 uA
+(``fs``), 23.2 uA (``ff_hot_4v5``), 23.0 uA (``ss_cold_5v5``), 20.5 uA
+(``ss_cold_low_rc``) and 26.2 uA (``ff_hot_high_rc``) in both runs. The specification's
 24 uA holds at typical only, so these figures gate nothing.
 
 What to watch
 -------------
 
-The thinnest figures are the DAC range of the n DAC at ss, 5.5 V, -20 C (12.73 mV,
-0.23 mV above its row) and the settling at ff_hot with high R and C (3.96 us). The
+The thinnest figures are the gain margin with 10 pF at ff, 4.5 V, 85 C and at ss,
+4.5 V, -20 C with low R and C (11.1 dB), the DAC range of the n DAC at ss, 5.5 V, -20 C
+(12.73 mV, 0.23 mV above its row) and the settling at ff_hot with high R and C
+(3.96 us). The
 stability bench's return ratio at N also runs at these corners, but no row reads it here.
 
-In the schematic run the dac deck needed ngspice's transient fallback at two codes at
-ss, 5.5 V, -20 C and at one at ff, 5.5 V, 85 C with high R and C, and in the extracted run
-at none. The deck's check on the current through the input resistor held at every code,
+In the schematic run the dac deck needed ngspice's transient fallback at one code at
+ss, 5.5 V, -20 C, and in the extracted run at none. The deck's check on the current through the input resistor held at every code,
 so the figures are settled operating points. The cause is not found yet and stands in the
 pending list.

@@ -512,8 +512,8 @@ load's and Cc1's currents from OUT and carry Cc2's into NC, at the slew rate and
 current of a 5 ns transient of that step. At ss_cold with 10 pF such a state matched the
 transient mid-slew within a few percent (xmop 8.91 against 8.98 uA, N 0.851 against
 0.849 V, decks run while designing, extracted core). The state keeps the input pairs
-linear, with their full transconductance, so the outer path adds phase lag that a real
-slew does not have.
+linear, with their full transconductance, so the outer path still contributes to the
+return ratio there, as it does not while the pairs are saturated in a real slew.
 
 On the circuit as it stood (``signoff sim signoff/cooltrimbuffer.toml stability`` at the
 three corners, extracted core) the rising state at VDD-0.7 V with 10 pF read -6.3
@@ -566,29 +566,28 @@ Inner margins still short
 The same design reads the return ratio at N at 12 to 35 degrees with 10 pF in most
 states, and at 1 to 4 degrees in the rising state at VDD-0.7 V. The ladder's rising states
 read 22 to 36 degrees, its other states 69 degrees or more (``signoff sim
-signoff/cooltrimbuffer.toml stability`` at the three corners, extracted core). The settle bench shows no ring in any of
-them, which the linear input pairs of the DC state partly explain, but the rows hold
-45 degrees and 6 dB and stay in the pending list. Scratch runs of the stability bench's
-states (10 pF, 0.7 V and VDD-0.7 V, at rest and rising, three corners) show where the
-margin is:
+signoff/cooltrimbuffer.toml stability`` at the three corners, extracted core). The settle
+bench shows no ring in any of these states, which the linear input pairs of the DC state
+partly explain, but the rows hold 45 degrees and 6 dB. Three attempts are recorded in
+``doc/attempts``, and the rows carry them as out of reach.
 
-* 1.5 uA of control current lifts the rest states to 35 to 38 degrees and the high
-  rising state to 6 to 10 degrees, but the noise reached 124.6 uVrms and the gain margin
-  at ff, 4.5 V, 85 C 9.0 dB.
-* Cc2 at 0.6 or 0.45 pF with 1.5 uA lifts the worst state to 16 and 21 degrees but
-  takes the outer gain margin at ff_hot to 6.5 and 4.2 dB.
-* Rz from 3.4 to 9 kOhm changes nothing, so the path through X1 is not what limits.
-* A direct 0.5 pF from OUT to the CMRR side of N lifts most states above 40 degrees and
-  every ladder state above 60, but leaves the high rising state at 10 degrees and costs
-  the outer loop (7.8 dB at ff_hot, 128 uVrms).
-* An ideal amplifier of gain 10 from NC to the gate of xmc8 (schematic copy, a bench
-  element, not a circuit) lifts the rest states with 10 pF to 60 to 65 degrees, and
-  with Cc2 at 0.6 pF every checked state (10 pF, 0.7 V and VDD-0.7 V, at rest and
-  rising) to 45 degrees or more. With a single pole at 25 MHz and a gain of 4 it reads
-  22 degrees at rest, and with a gain of 10 and a pole at 10 MHz the loop oscillates.
+* More control current (``inner_margins_control_current.rst``): 1.5 uA with the output
+  pair held at 8.2 uA lifts the worst state to 7 degrees and 4 dB, but the noise reaches
+  123.0 uVrms against the 120 uVrms stretch row.
+* Cc2, Rz and a direct capacitor (``inner_margins_compensation.rst``): Rz changes
+  nothing, a smaller Cc2 gives up the outer gain margin (4.2 dB at ff_hot with 0.45 pF),
+  and 0.5 pF straight from OUT to the CMRR side of N costs 4.8 dB of outer margin and
+  14 uVrms while the rising state near the top rail stays at 10 degrees.
+* A booster on xmc8 (``inner_margins_booster.rst``): an ideal one lifts every checked
+  state to 45 degrees only with a gain near 10 that holds beyond 50 MHz, together with Cc2
+  at 0.6 pF, which is about 2 uA of booster current and more than the budget has left.
 
-So the remaining step is a booster on the CMRR output cascode with a gain near 10 well
-beyond 50 MHz. An NMOS booster with its gate on NC cannot work here, because its own VGS
-would set NC above N at ss_cold, and a PMOS booster needs a low-impedance node near
-1.2 V for its source. The high rising state also depends on xmfp, which starves near the
-top rail because the output NMOS's drain-induced barrier lowering pulls N down there.
+The high rising state also depends on xmfp, which starves near the top rail because the
+output NMOS's drain-induced barrier lowering pulls N down there. A different inner
+compensation, not a resized one, is what these rows need.
+
+While this was built, a scratch script that resized the stack diodes wrote into the
+working copy of the output stage instead of the copy under test, and the first sign-off
+run of this design had xms1 at 6 um and xms4 at 3.4 um. Its quiescent current
+read 25.6 uA at tt and failed the 24 uA row, which is how it was found. The stack diodes
+are back at 9 um and 5 um, and the attempts above say which ones they ran with.

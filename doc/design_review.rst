@@ -381,7 +381,7 @@ before it was built gave the W-findings.
      - At ff_hot xmc8 kept 0.12 to 0.21 V from drain to source, and under 0.1 V with
        OUT high while slewing up.
      - minor
-     - NC now sits about 0.2 V lower, from the VCS line, so xmc8 keeps 0.2 V or more
+     - NC now sits about 0.2 V lower, from the VCS line, so xmc8 keeps 0.19 V or more
        at ff_hot and the CMRR mirror keeps about 0.1 V above its saturation voltage
        at ss_cold.
      - cascode_vds_v, printed by the stability bench in every state

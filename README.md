@@ -124,7 +124,7 @@ stage, every row was met, and `doc/crossings.rst` gives the figures.
 Open items are listed in `signoff/pending`, which CI prints. They are the margins of the
 return ratio at N (the rows inner_phase_margin and inner_gain_margin, with their three
 recorded attempts), the full-swing settling stretch row, the DAC deck's transient fallback
-at two crossings, and the CI time. The two inner-margin rows are specification rows of
+at one crossing, and the CI time. The two inner-margin rows are specification rows of
 the project's configuration, so while they are open the buffer's configuration ends in
 SIGNOFF OPEN; the project's own keys do not open the verdict.
 
