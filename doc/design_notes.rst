@@ -482,7 +482,13 @@ the ladder 2.7 mV or less (``signoff sim signoff/cooltrimbuffer.toml settle`` at
 corner, extracted core). Overshoot after the 90 % point stayed under 0.2 %. Note that the
 figure is an rms over the whole window, so a burst confined to the start of a long slew
 reads low (178 mV peak to peak in the first 0.3 us of the full-swing rise at tt read
-29 mV). The zoomed waveforms of the final design show no such burst.
+29 mV). The final design still shows such a burst. With 10 pF every rising edge rings
+for its first 0.4 to 0.5 us, and OUT less its 80 ns mean spans 33 to 122 mV peak to peak
+between 0.1 and 0.6 us after the edge (122 mV on the full-swing rise at ss_cold), where
+the design before this rework spanned 74 to 439 mV. These spans come from the sign-off
+run's step records (``step_response.txt`` of the settle bench at each corner, read by a
+scratch script), and the ringing row, whose window opens at 0.3 us, reads 7.4 mV at
+worst on the same edges. The burst stands in the pending list.
 
 Full-swing steps take 9.1 to 11.7 us to settle, against the 10 us of the stretch row,
 because a 4.1 V step slews at I_T / Cc1 for most of that time.
@@ -563,10 +569,10 @@ in the README gives the figures of record.
 Inner margins still short
 -------------------------
 
-The same design reads the return ratio at N at 12 to 35 degrees with 10 pF in most
-states, and at 1 to 4 degrees in the rising state at VDD-0.7 V. The ladder's rising states
-read 22 to 36 degrees, its other states 69 degrees or more (``signoff sim
-signoff/cooltrimbuffer.toml stability`` at the three corners, extracted core). The settle
+In the sign-off run of this design (README) the return ratio at N reads 12 to 38 degrees
+with 10 pF in most states, and -0.4 to 3.3 degrees in the rising state at VDD-0.7 V. The
+ladder's rising states read 20 to 33 degrees and its other states 68 degrees or more. The
+CMRR output cascode keeps 0.19 V or more from drain to source in every state at ff_hot. The settle
 bench shows no ring in any of these states, which the linear input pairs of the DC state
 partly explain, but the rows hold 45 degrees and 6 dB. Three attempts are recorded in
 ``doc/attempts``, and the rows carry them as out of reach.

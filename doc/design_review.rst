@@ -360,7 +360,9 @@ before it was built gave the W-findings.
        before the 0.2 % band, so the settling row passed and no row saw it.
      - serious
      - Class-AB control current from 0.5 to 1.0 uA, which also flows through the CMRR
-       output cascode, the cascode on its own bias VCS, Cc2 0.9 pF (design notes).
+       output cascode, the cascode on its own bias VCS, Cc2 0.9 pF (design notes). A
+       burst of 33 to 122 mV in the first half microsecond of each rising edge with
+       10 pF remains and stands in the pending list.
      - ringing, on every edge of the settle bench with both loads at every corner
    * - U2
      - The crossings ran no settle bench.
