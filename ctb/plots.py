@@ -74,7 +74,7 @@ SHORT_NAMES = {
     "inner_gain_margin": "Gain margin of the return ratio at N, at rest and slewing",
     "ringing": "Ringing while OUT slews, every edge",
     "full_swing_settling": "Settling to 0.2 % after full-swing steps",
-    "quiescent": "Supply current, trim DACs included",
+    "quiescent": "Largest supply current over the input range, trim DACs included",
     "model_agreement": "Model residual against the transistors",
     "dac_tracking": "Trim DAC split against the tail split, full scale",
     "noise": "Output noise, 100 Hz to 1 MHz",
@@ -460,7 +460,25 @@ def layout_detail(run, row, value):
     raise DataError(f"the log of {row.bench} at {value.where} does not show the worst value {value.value:g} of {row.name}")
 
 
-DETAILS = {"layout.net_mismatch": layout_detail, "layout.centroid_um": layout_detail}
+def code_words(code):
+    return f"{int(code):+d}" if code else "0"
+
+
+def supply_detail(run, row, value):
+    """Input level and codes at which the supply bench found its largest current, from the bench's log."""
+    place = parse_place(value.where)
+    log = run.folder / "spec" / row.bench / place.folder / "run.log"
+    current = one_figure(log, "iq_ua")
+    if abs(current - value.value) > 1e-4:
+        raise DataError(f"{log} prints iq_ua = {current:g}, not the worst value {value.value:g} of {row.name}")
+    level = one_figure(log, "iq_inp_v")
+    codes = [one_figure(log, name) for name in ("iq_code_p", "iq_code_n")]
+    if any(code != round(code) for code in codes):
+        raise DataError(f"{log} prints the codes {codes[0]:g} and {codes[1]:g}, which are not whole numbers")
+    return f"{place_words(place)}, INP {level:g} V, codes {code_words(codes[0])} / {code_words(codes[1])}"
+
+
+DETAILS = {"layout.net_mismatch": layout_detail, "layout.centroid_um": layout_detail, "supply.iq_ua": supply_detail}
 
 
 def summarize(run, config, row):

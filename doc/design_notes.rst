@@ -597,3 +597,53 @@ working copy of the output stage instead of the copy under test, and the first s
 run of this design had xms1 at 6 um and xms4 at 3.4 um. Its quiescent current
 read 25.6 uA at tt and failed the 24 uA row, which is how it was found. The stack diodes
 are back at 9 um and 5 um, and the attempts above say which ones they ran with.
+
+Output pair current near the rails
+----------------------------------
+
+The supply bench used to read the supply current with INP at VDD/2 only (22.99 uA at tt),
+where the output pair runs at its lowest current. Near the rails it was higher. With both
+codes zero, DC operating points of the buffer at tt gave 24.8 uA at INP 0.2 V and 23.4 uA
+at VDD-0.2 V, and a DAC at full scale adds about 0.5 uA. The bench now reads the current
+at 0.2 V, 1.0 V, VDD/2, VDD-1.0 V and VDD-0.2 V, each with codes zero and the four pairs
+of full-scale codes, and on that circuit it failed at 25.33 uA (INP 0.2 V, codes -31 /
++31, ``signoff sim signoff/cooltrimbuffer.toml supply --corner tt``, extracted core).
+
+The cause was the output pair's length. At 0.5 um both devices show strong drain-induced
+barrier lowering (gds/ID about 0.3 /V in xmop), while the translinear loops set their gate
+voltages against stack diodes at a drain voltage of one VGS. With OUT at 0.2 V, xmop has
+4.8 V across it and xmon is close to the edge of saturation, so the floating pair's split
+moved from 0.44 / 0.53 uA (xmfp / xmfn) at VDD/2 to 0.87 / 0.10 uA and the pair's current
+rose from 7.25 to 9.5 uA. With both output devices and both stack diodes at 1 um and
+their widths doubled, the pair's current stayed between 3.8 and 4.5 uA over the whole
+range.
+
+The attempts below ran ``signoff sim`` on copies of the design (stability, settle and
+supply benches at the three corners, extracted core, other blocks from their schematics),
+with DC sweeps of the whole buffer for the current profiles. The start-of-slew burst is
+OUT less its centred 80 ns mean, peak to peak from 0.1 to 0.6 us after each rising edge
+with 10 pF, read from the settle bench's step records by a scratch script (122.2 mV at
+worst on the old circuit, full-swing rise at ss_cold).
+
+* Both output devices at 1 um (120 and 60 um wide) with the stack diodes at the same
+  length, set for 7.2 uA: the supply current stayed under 22.6 uA with codes zero, the
+  worst state of the return ratio at N rose by about 10 degrees and the burst fell to
+  83 mV. But the gain margin with 10 pF fell
+  from 12.6 to 6.1 dB at ff_hot, because four times the gate area loads P and N. Left out.
+* xmop at 60 / 0.75 um with xmon at 30 / 0.5 um: the pair's current now rose toward VDD,
+  where xmon's barrier lowering and impact ionization act, to 23.8 uA with codes zero at
+  VDD-0.2 V (DC), too close to the limit once a DAC is at full scale. Gain margin 11.1 dB.
+* xmop at 40 / 0.7 um with xmon at 22 / 0.55 um: 23.77 uA at worst and 12.1 dB, but the
+  burst rose to 133 mV at ss_cold and tt, more than a tenth above its old figure. With
+  xmon at 0.575 um it read 138 mV. Both left out.
+* xmop at 45 / 0.75 um and xmon at 24 / 0.575 um, with xms1 at 4.8 / 0.75 um and xms4 at
+  3.9 / 0.575 um: the pair carries 7.6 uA at INP 0.2 V, 7.1 uA at VDD/2 and 6.7 uA at
+  VDD-0.2 V. The supply current reads 23.38 uA at worst (INP 0.2 V, codes +31 / -31),
+  the gain margin 11.65 dB (ff_hot, 10 pF), the return ratio at N 3.4 degrees and 2.0 dB
+  in its worst state (ss_cold, 10 pF, rising at VDD-0.7 V) against -0.4 degrees and
+  -0.2 dB, the burst 120.5 mV, the ringing row 7.8 mV at tt against 7.4 mV at ss_cold,
+  and the full-swing settling is unchanged at 11.67 us. This is the design.
+
+Longer output devices load P and N, which is what costs gain margin with 10 pF. Near VDD,
+xmon's impact ionization still adds about 0.7 uA to the supply current, which the length
+of 0.575 um leaves as it is. The sign-off run in the README gives the figures of record.

@@ -458,3 +458,9 @@ before it was built gave the W-findings.
      - minor
      - 30 fF and 20 fF added.
      - every bench
+   * - X1
+     - The supply bench read INP at VDD/2 only. Near VSS the output pair's
+       barrier lowering took the supply current to 25.3 uA at tt.
+     - minor
+     - Longer output devices and stack diodes. The bench reads five levels.
+     - quiescent

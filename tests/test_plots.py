@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from ctb.plots import (DataError, Row, Run, Value, companion, margin, meets, parse_place, read_ramp, read_values,
-                       settle_time, unity_crossing, worst)
+                       settle_time, supply_detail, unity_crossing, worst)
 
 HEADER = "row,where,value,unit,netlist\n"
 
@@ -124,6 +124,69 @@ def test_a_missing_sample_fails(tmp_path):
     share = Value("residual_27c", "tt temp=27 vdd=4.5, mean of 3 samples", 1.0, "", "schematic")
     with pytest.raises(DataError, match="sample_3"):
         companion(share_run(tmp_path, (0.31, 0.44)), SHARE_ROW, [share])
+
+
+# place of the largest supply current
+
+SUPPLY_LOG = """supply current 24.8273 uA at INP 0.2 V, codes 0 / 0
+supply_late         =  -2.533430e-05 from=  4.900000e-05 to=  5.000000e-05
+supply current 25.3343 uA at INP 0.2 V, codes -31 / -31
+iq_ua = 25.3343
+iq_inp_v = 0.2
+iq_code_p = -31
+iq_code_n = -31
+"""
+SUPPLY_ROW = Row("quiescent", "supply.iq_ua", None, 24, "uA", False, None)
+
+
+def supply_run(tmp_path, log):
+    folder = tmp_path / "spec" / "supply" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(log)
+    return Run(tmp_path, "cooltrimbuffer", "", datetime.now(timezone.utc), "PASS", {}, {}, True)
+
+
+def supply_value(number=25.3343):
+    return Value("quiescent", "tt", number, "uA", "schematic")
+
+
+@pytest.mark.parametrize("log, words", [
+    (SUPPLY_LOG, "tt, INP 0.2 V, codes -31 / -31"),
+    (SUPPLY_LOG.replace("iq_inp_v = 0.2", "iq_inp_v = 4.8").replace("iq_code_p = -31", "iq_code_p = 31")
+     .replace("iq_code_n = -31", "iq_code_n = 0"), "tt, INP 4.8 V, codes +31 / 0"),
+])
+def test_place_of_the_largest_supply_current(tmp_path, log, words):
+    assert supply_detail(supply_run(tmp_path, log), SUPPLY_ROW, supply_value()) == words
+
+
+@pytest.mark.parametrize("name", ["iq_ua", "iq_inp_v", "iq_code_p", "iq_code_n"])
+def test_a_supply_log_without_a_line_fails(tmp_path, name):
+    log = "".join(line for line in SUPPLY_LOG.splitlines(keepends=True) if not line.startswith(name + " "))
+    with pytest.raises(DataError, match=name):
+        supply_detail(supply_run(tmp_path, log), SUPPLY_ROW, supply_value())
+
+
+@pytest.mark.parametrize("line, garbled", [
+    ("iq_ua = 25.3343", "iq_ua = 25.33.43"),
+    ("iq_inp_v = 0.2", "iq_inp_v = 0.2 V"),
+    ("iq_code_p = -31", "iq_code_p = -3l"),
+    ("iq_code_n = -31", "iq_code_n = -30.5"),
+    ("iq_inp_v = 0.2", "iq_inp_v = nan"),
+])
+def test_a_garbled_supply_log_fails(tmp_path, line, garbled):
+    with pytest.raises(DataError):
+        supply_detail(supply_run(tmp_path, SUPPLY_LOG.replace(line, garbled)), SUPPLY_ROW, supply_value())
+
+
+def test_a_supply_log_of_another_worst_value_fails(tmp_path):
+    with pytest.raises(DataError, match="worst value 25.1"):
+        supply_detail(supply_run(tmp_path, SUPPLY_LOG), SUPPLY_ROW, supply_value(25.1))
+
+
+def test_a_missing_supply_log_fails(tmp_path):
+    run = Run(tmp_path, "cooltrimbuffer", "", datetime.now(timezone.utc), "PASS", {}, {}, True)
+    with pytest.raises(DataError, match="can't be read"):
+        supply_detail(run, SUPPLY_ROW, supply_value())
 
 
 # settling and loop gain, as the decks measure them

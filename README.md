@@ -121,9 +121,10 @@ included.
 
 The crossings of the specification's ranges (skewed processes, each extreme process at the
 other end of the supply, passives against transistors) are run outside CI by `make
-crossings`. They now include the settle bench with its settling and ringing rows. In
-their last runs, on the schematic and on the extracted core with the present output
-stage, every row was met, and `doc/crossings.rst` gives the figures.
+crossings`. They include the settle bench with its settling and ringing rows. In their
+last runs, on the schematic and on the extracted core with the present output stage,
+every row was met apart from the quiescent current, which the specification bounds at
+typical only, and `doc/crossings.rst` gives the figures.
 
 Open items are listed in `signoff/pending`, which CI prints. They are the margins of the
 return ratio at N (the rows inner_phase_margin and inner_gain_margin, with their three

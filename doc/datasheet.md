@@ -66,14 +66,19 @@ high-impedance output X1.
 The CMRR-enhancement stage is a p-input pair that compares X1 with the mirror node M1
 and drives the gate of the output NMOS. Because it holds X1 at the level of M1, both
 halves of the folded cascode see the same drain voltages at every input level and
-supply. The output stage is a push-pull pair with floating class-AB control, and
-nested Miller compensation. Cc1 (3.55 pF) with the nulling resistor Rz (5.6 kOhm) runs
-from OUT to X1. Cc2 (0.9 pF) runs from OUT into NC, the source of an NMOS cascode
-under N in the CMRR stage's mirror, so N itself carries no Miller capacitor. That
-cascode has its own gate bias (VCS) and also carries the 1 uA class-AB control current,
-which speeds up the NC node. OUT then slews with at most 7.4 mV of ringing as the ringing
-row measures it, although each rising edge into 10 pF still rings for its first half
-microsecond (up to 122 mV peak to peak at ss_cold), an open item.
+supply. The output stage is a push-pull pair with floating class-AB control, and nested
+Miller compensation. Cc1 (3.55 pF) with the nulling resistor Rz (5.6 kOhm) runs from OUT
+to X1. Cc2 (0.9 pF) runs from OUT into NC, the source of an NMOS cascode under N in the
+CMRR stage's mirror, so N itself carries no Miller capacitor. That cascode has its own
+gate bias (VCS) and also carries the 1 uA class-AB control current, which speeds up the
+NC node. OUT then slews with at most 7.8 mV of ringing as the ringing row measures it,
+although each rising edge into 10 pF still rings for its first half microsecond (up to
+121 mV peak to peak at ss_cold, in the settle bench's step records on the extracted
+core), an open item. The output devices are longer than the PDK's minimum (0.75 um for
+the PMOS, 0.575 um for the NMOS), so that drain-induced barrier lowering does not move
+the class-AB current with OUT. In DC operating points of the whole buffer at typical
+(extracted core) the output pair carries 7.6 uA with OUT at 0.2 V, 7.1 uA at VDD/2 and
+6.7 uA at VDD-0.2 V.
 
 Each trim DAC injects a binary fraction of the tail current into the folding nodes,
 weighted by the same tail split as its own pair. So the p code acts where the p pair
