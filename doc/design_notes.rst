@@ -628,14 +628,14 @@ worst on the old circuit, full-swing rise at ss_cold).
 * Both output devices at 1 um (120 and 60 um wide) with the stack diodes at the same
   length, set for 7.2 uA: the supply current stayed under 22.6 uA with codes zero, the
   worst state of the return ratio at N rose by about 10 degrees and the burst fell to
-  83 mV. But the gain margin with 10 pF fell
-  from 12.6 to 6.1 dB at ff_hot, because four times the gate area loads P and N. Left out.
+  83 mV. But the gain margin with 10 pF fell from 12.6 to 6.1 dB at ff_hot, because four
+  times the gate area loads P and N. Left out.
 * xmop at 60 / 0.75 um with xmon at 30 / 0.5 um: the pair's current now rose toward VDD,
   where xmon's barrier lowering and impact ionization act, to 23.8 uA with codes zero at
   VDD-0.2 V (DC), too close to the limit once a DAC is at full scale. Gain margin 11.1 dB.
 * xmop at 40 / 0.7 um with xmon at 22 / 0.55 um: 23.77 uA at worst and 12.1 dB, but the
-  burst rose to 133 mV at ss_cold and tt, more than a tenth above its old figure. With
-  xmon at 0.575 um it read 138 mV. Both left out.
+  burst read 133 mV at ss_cold and tt and 122 mV at ff_hot, against 122, 109 and 77 mV
+  before. With xmon at 0.575 um it read 138 mV at ss_cold. Both left out.
 * xmop at 45 / 0.75 um and xmon at 24 / 0.575 um, with xms1 at 4.8 / 0.75 um and xms4 at
   3.9 / 0.575 um: the pair carries 7.6 uA at INP 0.2 V, 7.1 uA at VDD/2 and 6.7 uA at
   VDD-0.2 V. The supply current reads 23.38 uA at worst (INP 0.2 V, codes +31 / -31),
