@@ -25,5 +25,15 @@ noise v(OUT) vin dec 50 100 1meg
 setplot noise2
 let output_uvrms = onoise_total*1e6
 echo "output_uvrms = $&output_uvrms"
+
+* input level and codes of the figure
+let noise_inp_v = @vin[dc]
+let noise_vdd_v = @vdd[dc]
+let noise_code_p = @vcodep[dc]
+let noise_code_n = @vcoden[dc]
+echo "noise_inp_v = $&noise_inp_v"
+echo "noise_vdd_v = $&noise_vdd_v"
+echo "noise_code_p = $&noise_code_p"
+echo "noise_code_n = $&noise_code_n"
 .endc
 .end

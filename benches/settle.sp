@@ -34,6 +34,12 @@ echo "vsw_v = $&level"
 alterparam vswitch = $&level
 reset
 
+* codes of every figure
+let settle_code_p = @vcodep[dc]
+let settle_code_n = @vcoden[dc]
+echo "settle_code_p = $&settle_code_p"
+echo "settle_code_n = $&settle_code_n"
+
 * A 13 MHz ring has a period of 77 ns, so the step is held at 5 ns for the ringing figure.
 save vin out
 tran 5n 262u 0 5n

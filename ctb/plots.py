@@ -464,21 +464,49 @@ def code_words(code):
     return f"{int(code):+d}" if code else "0"
 
 
-def supply_detail(run, row, value):
-    """Input level and codes at which the supply bench found its largest current, from the bench's log."""
-    place = parse_place(value.where)
-    log = run.folder / "spec" / row.bench / place.folder / "run.log"
-    current = one_figure(log, "iq_ua")
-    if abs(current - value.value) > 1e-4:
-        raise DataError(f"{log} prints iq_ua = {current:g}, not the worst value {value.value:g} of {row.name}")
-    level = one_figure(log, "iq_inp_v")
-    codes = [one_figure(log, name) for name in ("iq_code_p", "iq_code_n")]
+def codes_words(log, prefix):
+    codes = [one_figure(log, f"{prefix}_code_{pair}") for pair in ("p", "n")]
     if any(code != round(code) for code in codes):
         raise DataError(f"{log} prints the codes {codes[0]:g} and {codes[1]:g}, which are not whole numbers")
-    return f"{place_words(place)}, INP {level:g} V, codes {code_words(codes[0])} / {code_words(codes[1])}"
+    return f"codes {code_words(codes[0])} / {code_words(codes[1])}"
 
 
-DETAILS = {"layout.net_mismatch": layout_detail, "layout.centroid_um": layout_detail, "supply.iq_ua": supply_detail}
+def bench_log(run, row, value):
+    """The bench's log at the worst value's place, after checking that it prints that value."""
+    place = parse_place(value.where)
+    log = run.folder / "spec" / row.bench / place.folder / "run.log"
+    name = row.figure.split(".", 1)[1]
+    printed = figures_of_log(log).get(name, [])
+    if not any(math.isclose(figure, value.value, rel_tol=1e-5, abs_tol=1e-9) for figure in printed):
+        raise DataError(f"{log} does not print the worst value {value.value:g} of {row.name} as {name}")
+    return place, log
+
+
+def supply_detail(run, row, value):
+    """Input level and codes at which the supply bench found its largest current, from the bench's log."""
+    place, log = bench_log(run, row, value)
+    level = one_figure(log, "iq_inp_v")
+    return f"{place_words(place)}, INP {level:g} V, {codes_words(log, 'iq')}"
+
+
+def noise_detail(run, row, value):
+    """Input level and codes of the noise figure, from the bench's log."""
+    place, log = bench_log(run, row, value)
+    level = one_figure(log, "noise_inp_v")
+    supply = one_figure(log, "noise_vdd_v")
+    level_words = "VDD/2" if math.isclose(level, supply / 2, abs_tol=1e-6) else f"{level:g} V"
+    return f"{place_words(place)}, INP {level_words}, {codes_words(log, 'noise')}"
+
+
+def settle_detail(run, row, value):
+    """Load and codes of a settle figure, from the bench's log."""
+    place, log = bench_log(run, row, value)
+    return f"{place_words(place)}, {codes_words(log, 'settle')}"
+
+
+DETAILS = {"layout.net_mismatch": layout_detail, "layout.centroid_um": layout_detail, "supply.iq_ua": supply_detail,
+           "noise.output_uvrms": noise_detail, "settle.time_us": settle_detail, "settle.ringing_mv": settle_detail,
+           "settle.full_swing_us": settle_detail}
 
 
 def summarize(run, config, row):

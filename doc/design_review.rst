@@ -464,3 +464,9 @@ before it was built gave the W-findings.
      - minor
      - Longer output devices and stack diodes. The bench reads five levels.
      - quiescent
+   * - X2
+     - The results gave the noise and ringing figures without the input level and
+       codes that their benches set.
+     - minor
+     - Both benches print them, and the results name them.
+     - noise, ringing

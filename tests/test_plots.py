@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from ctb.plots import (DataError, Row, Run, Value, companion, margin, meets, parse_place, read_ramp, read_values,
-                       settle_time, supply_detail, unity_crossing, worst)
+                       noise_detail, settle_detail, settle_time, supply_detail, unity_crossing, worst)
 
 HEADER = "row,where,value,unit,netlist\n"
 
@@ -187,6 +187,76 @@ def test_a_missing_supply_log_fails(tmp_path):
     run = Run(tmp_path, "cooltrimbuffer", "", datetime.now(timezone.utc), "PASS", {}, {}, True)
     with pytest.raises(DataError, match="can't be read"):
         supply_detail(run, SUPPLY_ROW, supply_value())
+
+
+# conditions of the noise and settle figures
+
+NOISE_LOG = """output_uvrms = 114.501
+noise_inp_v = 2.75
+noise_vdd_v = 5.5
+noise_code_p = 0
+noise_code_n = 0
+"""
+NOISE_ROW = Row("noise", "noise.output_uvrms", None, 120, "uVrms", True, None)
+SETTLE_LOG = """vsw_v = 2.31
+settle_code_p = 31
+settle_code_n = -31
+time_us = 3.1975
+time_us = 2.3685
+ringing_mv = 1.29747
+ringing_mv = 7.78915
+ringing_mv = 2.43084
+"""
+RINGING_ROW = Row("ringing", "settle.ringing_mv", None, 10, "mV", False, None)
+
+
+def bench_run(tmp_path, bench, folder, log):
+    path = tmp_path / "spec" / bench / folder
+    path.mkdir(parents=True)
+    (path / "run.log").write_text(log)
+    return Run(tmp_path, "cooltrimbuffer", "", datetime.now(timezone.utc), "PASS", {}, {}, True)
+
+
+@pytest.mark.parametrize("log, words", [
+    (NOISE_LOG, "ff_hot, INP VDD/2, codes 0 / 0"),
+    (NOISE_LOG.replace("noise_inp_v = 2.75", "noise_inp_v = 5").replace("noise_code_n = 0", "noise_code_n = -11"),
+     "ff_hot, INP 5 V, codes 0 / -11"),
+])
+def test_input_level_and_codes_of_the_noise_figure(tmp_path, log, words):
+    run = bench_run(tmp_path, "noise", "ff_hot", log)
+    assert noise_detail(run, NOISE_ROW, Value("noise", "ff_hot", 114.501, "uVrms", "schematic")) == words
+
+
+@pytest.mark.parametrize("name", ["output_uvrms", "noise_inp_v", "noise_vdd_v", "noise_code_p", "noise_code_n"])
+def test_a_noise_log_without_a_line_fails(tmp_path, name):
+    log = "".join(line for line in NOISE_LOG.splitlines(keepends=True) if not line.startswith(name + " "))
+    run = bench_run(tmp_path, "noise", "ff_hot", log)
+    with pytest.raises(DataError, match=name):
+        noise_detail(run, NOISE_ROW, Value("noise", "ff_hot", 114.501, "uVrms", "schematic"))
+
+
+def test_codes_of_the_worst_ringing(tmp_path):
+    run = bench_run(tmp_path, "settle", "tt_ladder_0", SETTLE_LOG)
+    value = Value("ringing", "tt ladder=0", 7.78915, "mV", "schematic")
+    assert settle_detail(run, RINGING_ROW, value) == "tt, 10 pF, codes +31 / -31"
+
+
+@pytest.mark.parametrize("log, number, message", [
+    (SETTLE_LOG, 8.43989, "worst value 8.43989"),
+    (SETTLE_LOG.replace("ringing_mv = 7.78915", "time_us = 7.78915"), 7.78915, "as ringing_mv"),
+    (SETTLE_LOG.replace("settle_code_n = -31", "settle_code_n = -30.5"), 7.78915, "whole numbers"),
+    (SETTLE_LOG.replace("settle_code_p = 31\n", ""), 7.78915, "settle_code_p"),
+])
+def test_a_settle_log_that_does_not_hold_the_figure_fails(tmp_path, log, number, message):
+    run = bench_run(tmp_path, "settle", "tt_ladder_0", log)
+    with pytest.raises(DataError, match=message):
+        settle_detail(run, RINGING_ROW, Value("ringing", "tt ladder=0", number, "mV", "schematic"))
+
+
+def test_a_settle_log_of_another_load_fails(tmp_path):
+    run = bench_run(tmp_path, "settle", "tt_ladder_1", SETTLE_LOG)
+    with pytest.raises(DataError, match="can't be read"):
+        settle_detail(run, RINGING_ROW, Value("ringing", "tt ladder=0", 7.78915, "mV", "schematic"))
 
 
 # settling and loop gain, as the decks measure them

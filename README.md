@@ -141,8 +141,9 @@ outer loop's phase and gain margins at every 0.1 V and around the crossover. On 
 between the CMRR stage and the output stage, a two-injection break (Tian's method) opens
 every loop at once, including the inner one through Cc2 and NC, and is read at rest and
 in DC states that stand for the middle of a rising and a falling 1 V step at 0.7 V, VSW
-and VDD-0.7 V. The settle bench prints the ringing of OUT on every edge, full-swing steps
-included, because a ring that lives only while OUT slews dies before the settling band.
+and VDD-0.7 V. The settle bench, with codes +31 and -31, prints the ringing of OUT on
+every edge, full-swing steps included, because a ring that lives only while OUT slews
+dies before the settling band.
 The top level holds the blocks in `ctb_buffer_blocks`, with the CMRR stage's output and
 the output stage's input on separate pins, and `ctb_buffer` ties them.
 

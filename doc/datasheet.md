@@ -71,10 +71,10 @@ Miller compensation. Cc1 (3.55 pF) with the nulling resistor Rz (5.6 kOhm) runs 
 to X1. Cc2 (0.9 pF) runs from OUT into NC, the source of an NMOS cascode under N in the
 CMRR stage's mirror, so N itself carries no Miller capacitor. That cascode has its own
 gate bias (VCS) and also carries the 1 uA class-AB control current, which speeds up the
-NC node. OUT then slews with at most 7.8 mV of ringing as the ringing row measures it,
-although each rising edge into 10 pF still rings for its first half microsecond (up to
-121 mV peak to peak at ss_cold, in the settle bench's step records on the extracted
-core), an open item. The output devices are longer than the PDK's minimum (0.75 um for
+NC node. With codes +31 and -31, the only codes that the settle bench sets, OUT slews
+with at most 7.8 mV of ringing as the ringing row measures it. Each rising edge into
+10 pF still rings for its first half microsecond (up to 121 mV peak to peak at ss_cold,
+in the settle bench's step records on the extracted core), an open item. The output devices are longer than the PDK's minimum (0.75 um for
 the PMOS, 0.575 um for the NMOS), so that drain-induced barrier lowering does not move
 the class-AB current with OUT. In DC operating points of the whole buffer at typical
 (extracted core) the output pair carries 7.6 uA with OUT at 0.2 V, 7.1 uA at VDD/2 and
@@ -146,6 +146,10 @@ the largest residual beside it.
 
 CMRR is quoted from 20 mismatch samples at typical. A schematic without mismatch gives
 a CMRR far above that of any real part, so it is not quoted.
+
+Noise is quoted at INP = VDD/2 with both codes zero, the only point that the noise bench
+runs. It rises toward either rail and with a trim code, and trimmed parts at ff_hot can
+exceed the 120 uVrms stretch limit there.
 
 <!-- results: pasted from doc/results.md by python3 -m ctb.plots, do not edit -->
 
