@@ -45,7 +45,7 @@ blocks are not drawn.
 ### Buffer
 
 Every row below comes from `signoff run signoff/cooltrimbuffer.toml`, which finished on 26
-December 2026 at 19:34 UTC with the verdict OPEN. Besides these rows, its faults check
+December 2026 at 23:39 UTC with the verdict OPEN. Besides these rows, its faults check
 passed. In that run the input stage and the CMRR stage are simulated from the C-only
 extraction of their drawn layout, and the bias generator, the trim DACs and the output
 stage from their schematics with estimated wire loads. "extracted" marks a figure taken
@@ -60,11 +60,11 @@ with that netlist, and "model" one of the Python model.
 | residual_27c | Offset after trim at 27 C, 4.5 V and 5.5 V | 98 % of samples within 0.9 mV | 100 % (largest residual 0.466 mV) | tt, 27 C, 5.5 V, sample 16 | extracted | met |
 | residual_temperature | Offset after trim at -20 C and 85 C with the 27 C codes | 98 % of samples within 2.5 mV | 100 % (largest residual 0.929 mV) | ff_hot, 85 C, sample 40 | extracted | met |
 | gain_error | Gain error after trim, offset removed | within 0.1 % | 0.01054 % | tt, 27 C, 4.5 V, sample 2 | extracted | met |
-| settling | Settling to 0.2 % after 1 V steps | 5 us or less | 3.768 us | ss_cold, 10 pF | extracted | met |
+| settling | Settling to 0.2 % after 1 V steps | 5 us or less | 3.768 us | ss_cold, 10 pF, codes +31 / -31 | extracted | met |
 | phase_margin | Phase margin across the input range | 50 degrees or more | 78.73 degrees | ff_hot, ladder | extracted | met |
 | quiescent | Largest supply current over the input range, trim DACs included | 24 uA or less | 23.38 uA | tt, INP 0.2 V, codes +31 / -31 | extracted | met |
 | model_agreement | Model residual against the transistors | 0.2 mV or less | 0.0152 mV | tt, sample 31 | model | met |
-| noise | Output noise, 100 Hz to 1 MHz | 120 uVrms or less | 114.5 uVrms | ff_hot | extracted | met (stretch) |
+| noise | Output noise, 100 Hz to 1 MHz | 120 uVrms or less | 114.5 uVrms | ff_hot, INP VDD/2, codes 0 / 0 | extracted | met (stretch) |
 | cmrr | DC CMRR in each pair's own range | 70 dB or more | 86.92 dB | tt, sample 1 | extracted | met (stretch) |
 | dac_step_typical | Trim step at typical | 0.43 to 0.53 mV | 0.4846 mV | tt | extracted | met |
 | dac_step_corners | Trim step at every corner | 0.38 to 0.6 mV | 0.5683 mV | ff_hot | extracted | met |
@@ -76,13 +76,13 @@ with that netlist, and "model" one of the Python model.
 | peaking | Closed-loop peaking at the crossover | 1 dB or less | 3.063e-12 dB | tt, ladder | extracted | met (stretch) |
 | inner_phase_margin | Phase margin of the return ratio at N, at rest and slewing | 45 degrees or more | 3.427 degrees | ss_cold, 10 pF | extracted | not met, open: the return ratio at N reads 3.4 degrees at worst with 10 pF in the rising state at VDD-0.7 V at ss_cold (4.7 at tt, 5.9 at ff_hot), 15 to 35 degrees with 10 pF in the other states, and 24 to 37 degrees in the rising states with the ladder (signoff sim stability at the three corners, extracted core, with the lengthened output pair), against -0.4 degrees with the output pair at 0.5 um and -9.2 degrees before the output stage's rework; the three attempts recorded under out_of_reach show that 45 degrees in every state needs a booster on the CMRR output cascode beyond the supply budget |
 | inner_gain_margin | Gain margin of the return ratio at N, at rest and slewing | 6 dB or more | 2.022 dB | ss_cold, 10 pF | extracted | not met, open: the return ratio at N reads 2.0 dB at worst with 10 pF in the rising state at VDD-0.7 V at ss_cold (2.8 at tt, 3.5 at ff_hot), and 7.6 dB or more in the rising states with the ladder (signoff sim stability at the three corners, extracted core, with the lengthened output pair), against -0.2 dB with the output pair at 0.5 um and -5.3 dB before the rework; the same three attempts |
-| ringing | Ringing while OUT slews, every edge | 10 mV or less | 7.789 mV | tt, 10 pF | extracted | met |
-| full_swing_settling | Settling to 0.2 % after full-swing steps | 10 us or less | 11.67 us | ss_cold, ladder | extracted | not met (stretch) |
+| ringing | Ringing while OUT slews, every edge | 10 mV or less | 7.789 mV | tt, 10 pF, codes +31 / -31 | extracted | met |
+| full_swing_settling | Settling to 0.2 % after full-swing steps | 10 us or less | 11.67 us | ss_cold, ladder, codes +31 / -31 | extracted | not met (stretch) |
 
 ### Drawn core
 
 Every row below comes from `signoff run signoff/ctb_core.toml`, which finished on 26
-December 2026 at 19:36 UTC with the verdict PASS. Besides these rows, its drc, lvs, pex
+December 2026 at 23:40 UTC with the verdict PASS. Besides these rows, its drc, lvs, pex
 and faults checks passed. It checks the drawn cells for DRC, LVS and extraction, and
 simulates the extracted core with the other blocks as schematics.
 
@@ -210,7 +210,8 @@ with the gain margin row and the reworked core it took 62 minutes (3,709 s), wit
 ringing and inner-margin checks it took 57 minutes (3,392 s, fresh clone, empty HOME, with
 nothing else running). On the commit with the lengthened output pair it took 74 minutes
 (4,467 s, fresh clone, empty HOME, with nothing else running), with trim samples of 35 s
-on average. Eight trim runs of the earlier and the present output stage, run side by side
+on average, and 74 minutes again (4,416 s) on the commit whose noise and settle benches
+print their input level and codes. Eight trim runs of the earlier and the present output stage, run side by side
 (`signoff sim signoff/cooltrimbuffer.toml trim --corner tt --samples 2` on each), took
 310 s and 319 s of CPU, so most of that rise came from the machine. The settle
 bench costs about 95 s of CPU a run (5 ns steps over 262 us), the stability bench about
