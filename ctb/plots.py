@@ -477,7 +477,7 @@ def bench_log(run, row, value):
     log = run.folder / "spec" / row.bench / place.folder / "run.log"
     name = row.figure.split(".", 1)[1]
     printed = figures_of_log(log).get(name, [])
-    if not any(math.isclose(figure, value.value, rel_tol=1e-5, abs_tol=1e-9) for figure in printed):
+    if not any(math.isclose(figure, value.value, rel_tol=1e-6, abs_tol=1e-12) for figure in printed):
         raise DataError(f"{log} does not print the worst value {value.value:g} of {row.name} as {name}")
     return place, log
 
@@ -485,6 +485,7 @@ def bench_log(run, row, value):
 def supply_detail(run, row, value):
     """Input level and codes at which the supply bench found its largest current, from the bench's log."""
     place, log = bench_log(run, row, value)
+    one_figure(log, "iq_ua")
     level = one_figure(log, "iq_inp_v")
     return f"{place_words(place)}, INP {level:g} V, {codes_words(log, 'iq')}"
 
@@ -492,6 +493,7 @@ def supply_detail(run, row, value):
 def noise_detail(run, row, value):
     """Input level and codes of the noise figure, from the bench's log."""
     place, log = bench_log(run, row, value)
+    one_figure(log, "output_uvrms")
     level = one_figure(log, "noise_inp_v")
     supply = one_figure(log, "noise_vdd_v")
     level_words = "VDD/2" if math.isclose(level, supply / 2, abs_tol=1e-6) else f"{level:g} V"

@@ -259,6 +259,17 @@ def test_a_settle_log_of_another_load_fails(tmp_path):
         settle_detail(run, RINGING_ROW, Value("ringing", "tt ladder=0", 7.78915, "mV", "schematic"))
 
 
+def test_a_supply_log_that_prints_its_current_twice_fails(tmp_path):
+    with pytest.raises(DataError, match="should print iq_ua once"):
+        supply_detail(supply_run(tmp_path, SUPPLY_LOG + "iq_ua = 25.3343\n"), SUPPLY_ROW, supply_value())
+
+
+def test_a_noise_log_that_prints_its_figure_twice_fails(tmp_path):
+    run = bench_run(tmp_path, "noise", "ff_hot", NOISE_LOG + "output_uvrms = 114.501\n")
+    with pytest.raises(DataError, match="should print output_uvrms once"):
+        noise_detail(run, NOISE_ROW, Value("noise", "ff_hot", 114.501, "uVrms", "schematic"))
+
+
 # settling and loop gain, as the decks measure them
 
 @pytest.mark.parametrize("direction", [1, -1])
